@@ -1,0 +1,79 @@
+# whirladc build targets
+
+RTL_SEQ    := rtl/whirladc_seq.sv
+RTL_COSIM  := rtl/whirladc_seq_cosim.sv
+COSIM_DIR  := build/cosim
+COSIM_LIB  := $(COSIM_DIR)/whirladc_seq_cosim.so
+SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: all test unit stair review cosim dacarray dac-match seq-tb seq-synth clean
+
+CONFIG := signoff/whirladc.toml
+
+all: cosim
+
+# Run every test: the unit tests, then the whole sign-off
+test: unit cosim
+	signoff run $(CONFIG)
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+# Convert the ten-step staircase at typical and print the codes
+stair: cosim
+	signoff sim $(CONFIG) conv_stair --corner typical --samples 0
+
+# Run the design review's benches at their corners
+review: cosim
+	signoff sim $(CONFIG) dac_weights --corner typical
+	signoff sim $(CONFIG) dac_match --corner typical --samples 0
+	signoff sim $(CONFIG) dac_match --corner slow --samples 0
+	signoff sim $(CONFIG) sampctl_edges --corner slow
+	signoff sim $(CONFIG) sampctl_edges --corner fast
+	signoff sim $(CONFIG) tcmp_noise --corner typical
+
+# Regenerate the capacitor array and the DAC bench from their generators
+dacarray:
+	python3 tools/gen_dacarray.py
+
+dac-match:
+	python3 tools/gen_dac_match.py
+
+cosim: $(COSIM_LIB)
+
+# vlnggen takes its library's name from a .v argument and passes no options of its own past
+# ngspice, so a generated .v file pulls in the sources. The port order that d_cosim sees is
+# read back from the generated header, because Verilator groups ports by width.
+$(COSIM_LIB): $(RTL_SEQ) $(RTL_COSIM)
+	@echo "cosim: building $@ with ngspice vlnggen"
+	rm -rf $(COSIM_DIR)/whirladc_seq_cosim_obj_dir $@
+	mkdir -p $(COSIM_DIR)
+	printf '`include "%s"\n' $(abspath $(RTL_SEQ)) $(abspath $(RTL_COSIM)) > $(COSIM_DIR)/whirladc_seq_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen whirladc_seq_cosim.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	printf '%s\n' 'VL_DATA(8,inputs,4,0)' > $(COSIM_DIR)/expected_inputs.h
+	printf '%s\n' 'VL_DATA(,outputs_control,25,0)' 'VL_DATA(,outputs_result,26,0)' > $(COSIM_DIR)/expected_outputs.h
+	grep -v '^/\*' $(COSIM_DIR)/whirladc_seq_cosim_obj_dir/inputs.h | diff - $(COSIM_DIR)/expected_inputs.h
+	grep -v '^/\*' $(COSIM_DIR)/whirladc_seq_cosim_obj_dir/outputs.h | diff - $(COSIM_DIR)/expected_outputs.h
+	@echo "cosim: $@ ready"
+
+# Run the logic bench and the reset test, as signoff does
+seq-tb: $(RTL_SEQ) tests/seq/seq_tb.sv tests/seq/seq_reset_tb.sv
+	SIGNOFF_DIR=build/seq_bench bash benches/seq_tb.sh
+
+# Map onto the kit's typical Liberty to show that the RTL synthesises
+seq-synth: $(RTL_SEQ)
+	@echo "seq-synth: mapping onto sg13g2_stdcell"
+	mkdir -p build/seq_synth
+	yosys -q -l build/seq_synth/yosys.log -p "read_liberty -lib $(SEQ_LIBERTY); read_slang $(RTL_SEQ); \
+	    synth -top whirladc_seq -flatten; \
+	    dfflibmap -liberty $(SEQ_LIBERTY); \
+	    abc -liberty $(SEQ_LIBERTY); opt_clean; \
+	    check -assert; \
+	    stat -liberty $(SEQ_LIBERTY); \
+	    write_verilog -noattr build/seq_synth/whirladc_seq.v"
+	awk '/Printing statistics/ { text = "" } { text = text $$0 "\n" } END { printf "%s", text }' \
+	    build/seq_synth/yosys.log | grep -E 'cells|sg13g2_|area'
+
+clean:
+	rm -rf build/cosim build/seq_bench build/seq_synth

@@ -1,0 +1,30 @@
+* Bootstrapped gate bus
+.subckt bootsw in gate trk vdd vss
+
+* invert the track phase
+XMTP trkb trk vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; small, drives two gates
+XMTN trkb trk vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum
+CWtrkb trkb vss 1f                                   ; wire estimate
+
+* store the boost
+XCB boost base cap_cmim w=24u l=24u                  ; 868 fF, bus reaches 0.96 of vdd over its load (bootsw_ron, slow)
+
+* recharge to vdd in hold
+XMCH boost gate vdd boost sg13_lv_pmos w=0.6u l=0.13u   ; off while the bus is boosted, well on the boost plate
+XMBA base trkb vss vss sg13_lv_nmos w=0.6u l=0.13u      ; discharges the base plate
+CWboost boost vss 1f                                    ; wire estimate
+CWbase base vss 1f                                      ; wire estimate
+
+* pull the bus down through a cascode
+* The cascode keeps the pulldown's drain below vdd while the bus sits at in + vdd.
+XMGC gate vdd casc vss sg13_lv_nmos w=1u l=0.13u     ; sets the bus fall time into the switch gates
+XMGD casc trkb vss vss sg13_lv_nmos w=1u l=0.13u     ; same width as the cascode
+CWcasc casc vss 0.5f                                 ; wire estimate
+
+* connect the boost plate in track
+XMSW gate pass boost boost sg13_lv_pmos w=1.5u l=0.13u  ; boost plate onto the bus
+XMIN base gate in vss sg13_lv_nmos w=1u l=0.13u         ; base plate follows the input
+XMPU pass trk vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; holds the pass gate high in hold
+XMPD pass trk base vss sg13_lv_nmos w=0.3u l=0.13u      ; pulls the pass gate to the base plate
+CWpass pass vss 0.5f                                    ; wire estimate
+.ends bootsw

@@ -1,0 +1,93 @@
+* Sampling phase control
+.subckt sampctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vdd vss
+
+* open the top plates first, close them after the bus is up
+XMA1 tsn samp vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; NAND2, minimum
+XMA2 tsn trkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; NAND2, minimum
+XMA3 tsn samp na vss sg13_lv_nmos w=0.3u l=0.13u        ; series pair, doubled
+XMA4 na trkd vss vss sg13_lv_nmos w=0.3u l=0.13u        ; series pair, doubled
+XMB1 tsl tsn vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; minimum
+XMB2 tsl tsn vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
+XMB3 tslb tsl vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMB4 tslb tsl vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
+CWtsn tsn vss 0.5f                                      ; wire estimate
+CWna na vss 0.5f                                        ; wire estimate
+CWtsl tsl vss 0.5f                                      ; wire estimate
+CWtslb tslb vss 0.5f                                    ; wire estimate
+
+* boost the top-plate switch gate to vx + vdd
+* At 1.08 V and -40 C a gate at vdd leaves the switches near threshold with their sources at vx.
+XCT tboost tbase cap_cmim w=10u l=10u                   ; 152 fF, about ten times the gate load
+XMTCH tboost ts vdd tboost sg13_lv_pmos w=0.3u l=0.13u  ; recharges while the switches are off
+XMTBA tbase tslb vss vss sg13_lv_nmos w=0.3u l=0.13u    ; discharges the base plate
+XMTGC ts vdd tcasc vss sg13_lv_nmos w=0.6u l=0.13u      ; cascode keeps the pulldown below vdd
+XMTGD tcasc tslb vss vss sg13_lv_nmos w=0.6u l=0.13u    ; opens the top plates fast
+XMTSW ts tpass tboost tboost sg13_lv_pmos w=0.6u l=0.13u   ; boost plate onto the gate
+XMTIN tbase ts vx vss sg13_lv_nmos w=0.3u l=0.13u       ; base plate follows vx
+XMTPU tpass tsl vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; holds the pass gate high
+XMTPD tpass tsl tbase vss sg13_lv_nmos w=0.3u l=0.13u   ; pulls the pass gate to the base plate
+CWtboost tboost vss 1f                                  ; wire estimate
+CWtbase tbase vss 1f                                    ; wire estimate
+CWtcasc tcasc vss 0.5f                                  ; wire estimate
+CWtpass tpass vss 0.5f                                  ; wire estimate
+CWts ts vss 2f                                          ; wire estimate, runs to four halves
+
+* connect the top plates to vx
+XMTAP top_ap ts vx vss sg13_lv_nmos w=1u l=0.13u        ; under 10 fF on the top plate
+XMTAN top_an ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
+XMTBP top_bp ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
+XMTBN top_bn ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
+
+* delay the top-plate switch opening
+* Long channels keep the falling delay above 2 ns at the fast corner.
+XMC1 tsd1 tsl vdd vdd sg13_lv_pmos w=0.15u l=3u          ; slow rise sets the delay
+XMC2 tsd1 tsl vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
+XMC3 tsd tsd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMC4 tsd tsd1 vss vss sg13_lv_nmos w=0.15u l=3u         ; slow fall sets the delay
+CWtsd1 tsd1 vss 0.5f                                    ; wire estimate
+CWtsd tsd vss 0.5f                                      ; wire estimate
+
+* form trk, OAI21 of (samp or tsd) and disd
+XMD1 trkn samp ne vss sg13_lv_nmos w=0.3u l=0.13u       ; parallel pair over the series device
+XMD2 trkn tsd ne vss sg13_lv_nmos w=0.3u l=0.13u        ; parallel pair over the series device
+XMD3 ne disd vss vss sg13_lv_nmos w=0.3u l=0.13u        ; series device
+XMD4 trkn samp pe vdd sg13_lv_pmos w=0.6u l=0.13u       ; series pair, doubled
+XMD5 pe tsd vdd vdd sg13_lv_pmos w=0.6u l=0.13u         ; series pair, doubled
+XMD6 trkn disd vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; single device
+XME1 trk trkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; four boost networks
+XME2 trk trkn vss vss sg13_lv_nmos w=0.3u l=0.13u       ; four boost networks
+CWtrkn trkn vss 0.5f                                    ; wire estimate
+CWne ne vss 0.5f                                        ; wire estimate
+CWpe pe vss 0.5f                                        ; wire estimate
+
+* delay the driver enable until the bus is low
+XMF1 trkd1 trk vdd vdd sg13_lv_pmos w=0.15u l=1u        ; slow rise sets the delay
+XMF2 trkd1 trk vss vss sg13_lv_nmos w=0.15u l=0.5u      ; holds the top off until the bus is up
+XMF3 trkd trkd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMF4 trkd trkd1 vss vss sg13_lv_nmos w=0.15u l=1u       ; slow fall sets the delay
+CWtrkd1 trkd1 vss 0.5f                                  ; wire estimate
+CWtrkd trkd vss 0.5f                                    ; wire estimate
+
+* enable the drivers, NOR of samp and trkd
+XMG1 nen samp ng vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
+XMG2 ng trkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
+XMG3 nen samp vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
+XMG4 nen trkd vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
+XMH1 enb_pre nen vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; fans up to the output stage
+XMH2 enb_pre nen vss vss sg13_lv_nmos w=0.3u l=0.13u    ; fans up to the output stage
+XMH3 drv_en enb_pre vdd vdd sg13_lv_pmos w=2u l=0.13u   ; 68 enable gates and their wire
+XMH4 drv_en enb_pre vss vss sg13_lv_nmos w=1u l=0.13u   ; 68 enable gates and their wire
+XMH5 drv_enb drv_en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; 68 enable gates and their wire
+XMH6 drv_enb drv_en vss vss sg13_lv_nmos w=1u l=0.13u   ; 68 enable gates and their wire
+CWnen nen vss 0.5f                                      ; wire estimate
+CWng ng vss 0.5f                                        ; wire estimate
+CWenbp enb_pre vss 0.5f                                 ; wire estimate
+
+* confirm the drivers are off before tracking
+XMK1 dis1 drv_enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum
+XMK2 dis1 drv_enb vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow fall covers the wire to the far drivers
+XMK3 disd dis1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u       ; slow rise covers the wire to the far drivers
+XMK4 disd dis1 vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
+CWdis1 dis1 vss 0.5f                                    ; wire estimate
+CWdisd disd vss 0.5f                                    ; wire estimate
+.ends sampctl
