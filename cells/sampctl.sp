@@ -33,10 +33,20 @@ CWtpass tpass vss 0.5f                                  ; wire estimate
 CWts ts vss 2f                                          ; wire estimate, runs to four halves
 
 * connect the top plates to vx
-XMTAP top_ap ts vx vss sg13_lv_nmos w=1u l=0.13u        ; under 10 fF on the top plate
-XMTAN top_an ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
-XMTBP top_bp ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
-XMTBN top_bn ts vx vss sg13_lv_nmos w=1u l=0.13u        ; same as A-P
+* Each switch is a stack of two, because a top plate swings to -0.14 V in the first step and a
+* single device then leaks about 40 nA into it at the fast corner (4 LSB of charge a conversion).
+XMTAP top_ap ts mid_ap vss sg13_lv_nmos w=0.6u l=0.13u   ; stacked pair, under 10 fF on the top plate
+XMTAP2 mid_ap ts vx vss sg13_lv_nmos w=0.6u l=0.13u  ; the stack cuts the leakage
+CWmid_ap mid_ap vss 0.5f                                ; wire estimate
+XMTAN top_an ts mid_an vss sg13_lv_nmos w=0.6u l=0.13u   ; stacked pair, under 10 fF on the top plate
+XMTAN2 mid_an ts vx vss sg13_lv_nmos w=0.6u l=0.13u  ; the stack cuts the leakage
+CWmid_an mid_an vss 0.5f                                ; wire estimate
+XMTBP top_bp ts mid_bp vss sg13_lv_nmos w=0.6u l=0.13u   ; stacked pair, under 10 fF on the top plate
+XMTBP2 mid_bp ts vx vss sg13_lv_nmos w=0.6u l=0.13u  ; the stack cuts the leakage
+CWmid_bp mid_bp vss 0.5f                                ; wire estimate
+XMTBN top_bn ts mid_bn vss sg13_lv_nmos w=0.6u l=0.13u   ; stacked pair, under 10 fF on the top plate
+XMTBN2 mid_bn ts vx vss sg13_lv_nmos w=0.6u l=0.13u  ; the stack cuts the leakage
+CWmid_bn mid_bn vss 0.5f                                ; wire estimate
 
 * delay the top-plate switch opening
 * Long channels keep the falling delay above 2 ns at the fast corner.

@@ -18,8 +18,7 @@ You build the pieces with these targets:
 | target | result |
 |---|---|
 | `make cosim` | build/cosim/whirladc_seq_cosim.so through `ngspice vlnggen` |
-| `make seq-tb` | Verilator testbench, prints `failures = N` |
-| `make seq-reset` | Icarus reset test, prints `reset_unknowns = N` and `reset_wrong_bits = N` |
+| `make seq-tb` | Verilator testbench (`failures = N`) and Icarus reset test (`reset_unknowns = N`, `reset_wrong_bits = N`), through benches/seq_tb.sh as signoff runs them |
 | `make seq-synth` | Yosys mapping onto the typical sg13g2_stdcell Liberty |
 
 ## Co-simulation wrapper
@@ -64,7 +63,7 @@ signoff drops any `.include` whose path ends in `sg13g2_stdcell.spice`, together
 | slow | 379 | 0 | 0.564 | 5.4 to 6.4 s |
 | fast | 379 | 0 | 0.520 | 5.5 to 10.7 s |
 
-`make seq-tb` runs 3308 conversions: the worked cases (codes 0, 324, 379 and 647), a sweep of all 648 codes, two sweeps with ternary errors of +12 and -12 LSB in opposite directions on the two comparators, a sweep with random errors within 12 LSB, and 64 conversions with a forced (1, 0) pair on the last step. It checks the thresholds of both DACs in every cycle against its own converter model, and the code against floor(x) + 324. It printed `failures = 0` with 343 (1, 0) pairs. Three planted slips in copies of the RTL were caught (a wrong digit map, a code offset of one, B1d raised). `make seq-reset` printed `reset_unknowns = 0` and `reset_wrong_bits = 0`, and 20 unknowns for a copy with the code reset removed.
+`make seq-tb` runs 3308 conversions: the worked cases (codes 0, 324, 379 and 647), a sweep of all 648 codes, two sweeps with ternary errors of +12 and -12 LSB in opposite directions on the two comparators, a sweep with random errors within 12 LSB, and 64 conversions with a forced (1, 0) pair on the last step. It checks the thresholds of both DACs in every cycle against its own converter model, and the code against floor(x) + 324. It printed `failures = 0` with 343 (1, 0) pairs. Three planted slips in copies of the RTL were caught (a wrong digit map, a code offset of one, B1d raised). The reset test printed `reset_unknowns = 0` and `reset_wrong_bits = 0`, and 20 unknowns for a copy with the code reset removed.
 
 `make seq-synth` maps the RTL onto 299 cells with 39 sg13g2_dfrbpq_1 flip-flops (falling edge and set-type registers through inverters), 4176.5 um² in the typical Liberty. Registers that always hold equal values were merged.
 
