@@ -5,7 +5,9 @@ conv_stair: whirladc ten-step staircase from power-up
 * Add a 1 Tohm shunt on every node, because the floating top plates stall the step control.
 * Run at reltol=1e-3, which halves the run time. The DAC thresholds of dac_match moved by
 * less than 0.002 LSB between reltol=1e-3 and 1e-4 at typical.
-.options method=gear reltol=1e-3 rshunt=1e12
+* Integrate with trap, because gear stopped on 'timestep too small' at a comparator edge in
+* some mismatch samples.
+.options method=trap reltol=1e-3 rshunt=1e12
 
 * supplies rise from 50 ns to 250 ns
 Vvdd vdd_src 0 pwl(0 0 50n 0 250n {vdd})

@@ -21,8 +21,8 @@ Cw_cs cs vss 1f   ; wire estimate
 
 * input pair
 * Each well is tied to the common source to lower |VT| at the 0.5 V input common mode.
-XMi1 outn inp cs cs sg13_lv_pmos w=2u l=0.15u ng=1   ; narrow, since the Miller part of its input load grows with the gain
-XMi2 outp inn cs cs sg13_lv_pmos w=2u l=0.15u ng=1   ; matched to XMi1
+XMi1 outn inp cs cs sg13_lv_pmos w=3u l=0.3u ng=1   ; 0.9 um2 for about 3.3 mV of offset sigma, which sets the converter offset
+XMi2 outp inn cs cs sg13_lv_pmos w=3u l=0.3u ng=1   ; matched to XMi1
 
 * rsil loads, folded
 XRl1 outn vss vss rsil w=0.5u l=110u b=79   ; gain 4.34 to 5.36 over the corners at 85 C in bcmp_noise
