@@ -9,12 +9,12 @@ conv_stair: whirladc ten-step staircase from power-up
 * some mismatch samples.
 .options method=trap reltol=1e-3 rshunt=1e12
 
-* supplies rise from 50 ns to 250 ns
-Vvdd vdd_src 0 pwl(0 0 50n 0 250n {vdd})
+* supplies rise from 50 ns to 200 ns, clear of the clock edge at 250 ns
+Vvdd vdd_src 0 pwl(0 0 50n 0 200n {vdd})
 Rvdd vdd_src vdd 1
-Vdig vdig_src 0 pwl(0 0 50n 0 250n {vdd_dig})
+Vdig vdig_src 0 pwl(0 0 50n 0 200n {vdd_dig})
 Rdig vdig_src vdd_dig 1
-Vref vref_src 0 pwl(0 0 50n 0 250n {vref})
+Vref vref_src 0 pwl(0 0 50n 0 200n {vref})
 Rref vref_src vref 50
 Ibias ibias 0 0.5u
 

@@ -76,6 +76,10 @@ Xtcmp2 top_bn top_bp clk_t d2 d2b vdd vss tcmp
 Xbpre top_an top_ap pre_p pre_n pre_en ibias vdd vss bpre
 Xblatch pre_p pre_n clk_b db dbb vdd vss blatch
 
+* Load DAC B's top plates with an idle copy of bpre, so that both DACs carry the same
+* nonlinear input capacitance and their thresholds agree.
+Xbpre_dummy top_bn top_bp dummy_p dummy_n vss vdd vdd vss bpre
+
 * wire estimates
 CW_clk_t clk_t vss 3f
 CW_clk_b clk_b vss 3f
