@@ -5,9 +5,9 @@ conv_stair: whirladc ten-step staircase from power-up
 * Add a 1 Tohm shunt on every node, because the floating top plates stall the step control.
 * Run at reltol=1e-3, which halves the run time. The DAC thresholds of dac_match moved by
 * less than 0.002 LSB between reltol=1e-3 and 1e-4 at typical.
-* Integrate with trap, because gear stopped on 'timestep too small' at a comparator edge in
-* some mismatch samples.
-.options method=trap reltol=1e-3 rshunt=1e12
+* Tighten chgtol, because gear at the default stopped on 'timestep too small' at a comparator
+* edge in some mismatch samples, and trap did so during the supply ramp.
+.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16
 
 * supplies rise from 50 ns to 200 ns, clear of the clock edge at 250 ns
 Vvdd vdd_src 0 pwl(0 0 50n 0 200n {vdd})
