@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - major
      - The locked rows implied 13 whole-converter staircases of about 15 minutes each, the whole CI budget.
      - ``conversion_corners`` takes two samples, so CI runs seven staircases. Each should take under 5 minutes of one core at slow.
-     - The measured run time of ``conv_stair`` at each corner is recorded in the README. It is above 5 minutes at every corner, which is listed in ``signoff/pending``.
+     - The measured run time of ``conv_stair`` at each corner is recorded in the README. It is above 5 minutes at every corner, which is listed in ``signoff/pending``, and the whole sign-off run took 24.5 minutes on 8 cores.
    * - R6
      - minor
      - The staircase discarded its first conversion, while the rows judge conversions from power-up.

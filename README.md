@@ -36,15 +36,43 @@ This is a first cut: every block exists on transistors and the whole converter c
 
 Every figure below comes from one `signoff run signoff/whirladc.toml` of this commit, on the schematic netlists with junction areas and estimated wire loads (no block is drawn or extracted yet). The worst corner is given, and the full table of that run is in build/signoff/whirladc/spec/table.md after you run it.
 
-RESULTS_TABLE
+| row | limit | figure | worst corner | source |
+|---|---|---|---|---|
+| power (conv_stair) | at most 12 uW | 5.23 uW | typical | schematic (comparators not yet extracted) |
+| power_stretch | at most 6 uW | 5.23 uW | typical | schematic |
+| binary_decision (bcmp_delay) | at most 50 ns | 1.98 ns | slow | schematic (comparators not yet extracted) |
+| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.44 mV | fast | schematic, mismatch |
+| binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.355 mV rms | fast | schematic (comparators not yet extracted) |
+| ternary_energy (tcmp_energy) | at most 150 fJ | 93.2 fJ | typical | schematic (comparators not yet extracted) |
+| conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | schematic, sequencer co-simulated |
+| conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 4 LSB | fast sample 1 | schematic, mismatch |
+| sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
+| sndr, offset_tolerance, model_agreement | | not measured | | the model is not built |
+| sequencer_route, setup, hold | | not measured | | the flow script is not written |
+| review_dac_weights (R4) | at most 0.05 LSB | 0.005 LSB | slow | schematic netlist |
+| review_dac_match (R1) | at most 0.2 LSB | 0.035 LSB | fast | schematic |
+| review_ternary_settling (R3) | at most 0.3 LSB | 0.011 LSB | slow | schematic |
+| review_top_to_switch (R2) | at least 2 ns | 3.33 ns | fast | schematic |
+| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.559 mV rms | fast | schematic |
+| bootsw_ron | at most 500 ohm | 418 ohm | slow | schematic |
+| bootsw_thd | at most -70 dBc | -84.9 dBc | fast | schematic |
+| dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | schematic |
+| vx_settling | at most 10 mV | 2.2 mV | slow | schematic |
 
-The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it reads every code exactly at typical and slow. At fast it reads 2 for code 0, because the top-plate switch leaks into a top plate that swings below ground in the first step (doc/notes/samp-topswitch-leakage.md).
+The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical and slow (`signoff sim signoff/whirladc.toml conv_stair` at each corner). At fast it read 2 for code 0, because the top-plate switch leaks into a top plate that swings below ground in the first step (doc/notes/samp-topswitch-leakage.md).
 
 ### Staircase run time
 
-RUNTIME_TABLE
+| run of conv_stair in that sign-off run | wall time | worst code error |
+|---|---|---|
+| typical, no mismatch | 23.2 min | 0 |
+| typical, samples 1 and 2 | 23.3 and 23.4 min | 2 and 1 |
+| slow, samples 1 and 2 | 23.0 and 22.5 min | 2 and 1 |
+| fast, samples 1 and 2 | 22.2 and 22.8 min | 4 and 3 |
 
-These are above the aim of 5 minutes of one core at slow. The time goes into about 850 MOS devices evaluated at every step, and is listed in signoff/pending.
+The seven runs shared the machine's 8 cores with the other benches, so each is more than one core's time alone. A typical run alone at the default chgtol took 8.8 minutes (`make stair` before the chgtol change).
+
+These are above the aim of 5 minutes of one core at slow. The time goes into about 850 MOS devices evaluated at every step and the tight charge tolerance that keeps the runs from stopping (doc/notes/conv-stair-timestep.md). This is listed in signoff/pending.
 
 ## Quick start
 
@@ -72,7 +100,7 @@ Run the tests (the unit tests, the co-simulation build, then `signoff run signof
 | Python 3 | generators, the capacitor-weight bench and the unit tests (standard library only, so no package is installed) |
 | make, patch, gcc | the build and the planted faults |
 
-The verdict of the present commit is SIGNOFF FAIL until the rows in signoff/pending are built. That list is the one record of what is not met, each row with its reason.
+The sign-off run above ended SIGNOFF OPEN: everything that failed is in signoff/pending. That list is the one record of what is not met, each row with its reason.
 
 ## Interface
 
