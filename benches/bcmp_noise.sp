@@ -20,7 +20,8 @@ Ren en_src en 500
 Vinp inp 0 DC 0.5 AC 1
 Vinn inn 0 DC 0.5
 Vclk0 clk0 0 0
-Xpre inp inn prep pren en ibias vdd vss bpre
+Vddp vddp 0 {vdd}
+Xpre inp inn prep pren en ibias vddp vss bpre
 Xload prep pren clk0 lp ln vdd vss blatch
 
 * latch alone at the preamplifier's output common mode
@@ -45,6 +46,17 @@ Rholdp hold holdp {rhold} noisy=0
 Lholdn holdn xlatch.sn 1
 Lholdp holdp xlatch.sp 1
 
+* replicas of the latch's input device and NMOS
+* Extraction renumbers the cell's devices, so the pair's current, gm, Vdsat and the NMOS
+* threshold are read from bench copies whose terminals follow the cell's own nets.
+Erep_d rep_d 0 xlatch.sn 0 1
+Erep_g rep_g 0 linp 0 1
+Erep_s rep_s 0 xlatch.tail 0 1
+XMrep_in rep_d rep_g rep_s vdd sg13_lv_pmos w=1u l=0.2u ng=1   ; as blatch's XMin1
+Erep_nd rep_nd 0 xlatch.on 0 1
+Erep_ng rep_ng 0 xlatch.op 0 1
+XMrep_ln rep_nd rep_ng 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1   ; as blatch's XMln1
+
 .control
 set num_threads=1
 let margin = 0.02
@@ -54,27 +66,27 @@ echo "bcmp_noise: preamplifier operating point"
 op
 let cm = v(prep)
 set cm = "$&cm"
-let itail = @n.xpre.xmt.nsg13_lv_pmos[ids]*1e6
-set itail = "$&itail"
+let isup = -i(vddp)*1e6
+set isup = "$&isup"
 ac lin 1 1k 1k
 let g = mag(v(prep) - v(pren))
 set gain = "$&g"
 echo "pre_cm_v = $cm"
-echo "pre_tail_ua = $itail"
+echo "pre_supply_ua = $isup"
 echo "gain = $gain"
 
 * time the latch's integration from its clock edge at that common mode
 echo "bcmp_noise: latch transient for tint"
 alterparam vlcm = $cm
 reset
-save xlatch.ckb xlatch.op @n.xlatch.xmin1.nsg13_lv_pmos[ids] @n.xlatch.xmin1.nsg13_lv_pmos[gm] @n.xlatch.xmin1.nsg13_lv_pmos[vds] @n.xlatch.xmin1.nsg13_lv_pmos[vdss] @n.xlatch.xmln1.nsg13_lv_nmos[vth]
+save xlatch.ckb xlatch.op @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_ln.nsg13_lv_nmos[vth]
 tran 0.005n 40n
 let half = vsup/2
 meas tran tedge when v(xlatch.ckb)=$&half fall=1
-meas tran vthn find @n.xlatch.xmln1.nsg13_lv_nmos[vth] at=tedge
-let ipair = @n.xlatch.xmin1.nsg13_lv_pmos[ids]
-let gpair = @n.xlatch.xmin1.nsg13_lv_pmos[gm]
-let excess = @n.xlatch.xmin1.nsg13_lv_pmos[vds] - @n.xlatch.xmin1.nsg13_lv_pmos[vdss]
+meas tran vthn find @n.xmrep_ln.nsg13_lv_nmos[vth] at=tedge
+let ipair = @n.xmrep_in.nsg13_lv_pmos[ids]
+let gpair = @n.xmrep_in.nsg13_lv_pmos[gm]
+let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 
 * end at the first of the NMOS pair's threshold and the pair leaving saturation
 * A balanced latch can settle with its nodes under the NMOS threshold, so that crossing may
@@ -122,9 +134,9 @@ let vsx = vsup
 alterparam vclk = $&vsx
 alterparam rhold = 1
 reset
-save hold xlatch.op @n.xlatch.xmin1.nsg13_lv_pmos[vds] @n.xlatch.xmin1.nsg13_lv_pmos[vdss]
+save hold xlatch.op @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
 dc vhold 0 $&vsx 0.01
-let excess = @n.xlatch.xmin1.nsg13_lv_pmos[vds] - @n.xlatch.xmin1.nsg13_lv_pmos[vdss]
+let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 let sweep = v(hold)
 let pick = -1
 let k = 0
@@ -147,10 +159,10 @@ echo "hold_v = $&hold_v"
 alterparam vhold = $&pick
 reset
 op
-let pt_pair_ua = @n.xlatch.xmin1.nsg13_lv_pmos[ids]*1e6
-let pt_gm_us = @n.xlatch.xmin1.nsg13_lv_pmos[gm]*1e6
-let pt_vds_v = @n.xlatch.xmin1.nsg13_lv_pmos[vds]
-let pt_vdsat_v = @n.xlatch.xmin1.nsg13_lv_pmos[vdss]
+let pt_pair_ua = @n.xmrep_in.nsg13_lv_pmos[ids]*1e6
+let pt_gm_us = @n.xmrep_in.nsg13_lv_pmos[gm]*1e6
+let pt_vds_v = @n.xmrep_in.nsg13_lv_pmos[vds]
+let pt_vdsat_v = @n.xmrep_in.nsg13_lv_pmos[vdss]
 let pt_op_v = v(xlatch.op)
 echo "pt_pair_ua = $&pt_pair_ua"
 echo "pt_gm_us = $&pt_gm_us"

@@ -33,20 +33,31 @@ Rholdp hold holdp {rhold} noisy=0
 Lholdn holdn xdut.sn 1
 Lholdp holdp xdut.sp 1
 
+* replicas of the input device and the latch NMOS
+* Extraction renumbers the cell's devices, so the pair's current, gm, Vdsat and the NMOS
+* threshold are read from bench copies whose terminals follow the cell's own nets.
+Erep_d rep_d 0 xdut.sn 0 1
+Erep_g rep_g 0 inp 0 1
+Erep_s rep_s 0 xdut.tail 0 1
+XMrep_in rep_d rep_g rep_s vdd sg13_lv_pmos w=1.5u l=0.4u ng=1   ; as tcmp's XMin1
+Erep_nd rep_nd 0 xdut.on 0 1
+Erep_ng rep_ng 0 xdut.op 0 1
+XMrep_ln rep_nd rep_ng 0 0 sg13_lv_nmos w=1u l=0.3u ng=1   ; as tcmp's XMln1
+
 .control
 set num_threads=1
 let margin = 0.02
-save xdut.ckb xdut.op @n.xdut.xmin1.nsg13_lv_pmos[ids] @n.xdut.xmin1.nsg13_lv_pmos[vds] @n.xdut.xmin1.nsg13_lv_pmos[vdss] @n.xdut.xmin1.nsg13_lv_pmos[gm] @n.xdut.xmln1.nsg13_lv_nmos[vth]
+save xdut.ckb xdut.op @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_ln.nsg13_lv_nmos[vth]
 
 * time the integration from the cell's clock edge
 echo "tcmp_noise: transient for tint"
 tran 0.01n 40n
 let half = vsup/2
 meas tran tedge when v(xdut.ckb)=$&half fall=1
-meas tran vthn find @n.xdut.xmln1.nsg13_lv_nmos[vth] at=tedge
-let ipair = @n.xdut.xmin1.nsg13_lv_pmos[ids]
-let gpair = @n.xdut.xmin1.nsg13_lv_pmos[gm]
-let excess = @n.xdut.xmin1.nsg13_lv_pmos[vds] - @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+meas tran vthn find @n.xmrep_ln.nsg13_lv_nmos[vth] at=tedge
+let ipair = @n.xmrep_in.nsg13_lv_pmos[ids]
+let gpair = @n.xmrep_in.nsg13_lv_pmos[gm]
+let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 
 * end at the first of the NMOS pair's threshold and the pair leaving saturation
 * A balanced latch can settle with its nodes under the NMOS threshold, so that crossing may
@@ -98,9 +109,9 @@ let vsx = vsup
 alterparam vclk = $&vsx
 alterparam rhold = 1
 reset
-save hold xdut.op @n.xdut.xmin1.nsg13_lv_pmos[vds] @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+save hold xdut.op @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
 dc vhold 0 $&vsx 0.01
-let excess = @n.xdut.xmin1.nsg13_lv_pmos[vds] - @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 let sweep = v(hold)
 let pick = -1
 let k = 0
@@ -123,10 +134,10 @@ echo "hold_v = $&hold_v"
 alterparam vhold = $&pick
 reset
 op
-let pt_pair_ua = @n.xdut.xmin1.nsg13_lv_pmos[ids]*1e6
-let pt_gm_us = @n.xdut.xmin1.nsg13_lv_pmos[gm]*1e6
-let pt_vds_v = @n.xdut.xmin1.nsg13_lv_pmos[vds]
-let pt_vdsat_v = @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+let pt_pair_ua = @n.xmrep_in.nsg13_lv_pmos[ids]*1e6
+let pt_gm_us = @n.xmrep_in.nsg13_lv_pmos[gm]*1e6
+let pt_vds_v = @n.xmrep_in.nsg13_lv_pmos[vds]
+let pt_vdsat_v = @n.xmrep_in.nsg13_lv_pmos[vdss]
 let pt_op_v = v(xdut.op)
 echo "pt_pair_ua = $&pt_pair_ua"
 echo "pt_gm_us = $&pt_gm_us"
