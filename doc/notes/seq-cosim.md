@@ -51,11 +51,11 @@ These delays are fixed and do not follow the corner. Only the kit buffer behind 
 
 ## Standard cells under signoff
 
-signoff drops any `.include` whose path ends in `sg13g2_stdcell.spice`, together with the kit's model libraries. It then supplies every `sg13g2_*` subcircuit that the deck instantiates, taken from the kit's netlist in libs.ref/sg13g2_stdcell/spice, with the MOS lines rewritten for ngspice. You therefore instance the cells by name and include nothing. This was read in the signoff sources and confirmed by a run. A copy of seq_smoke with the `.include` added gave the same figures, its run deck held no such line, and its cells.spice held only sg13g2_buf_1 and sg13g2_inv_1. The `$ROOT` in the d_cosim path is replaced by the project's root in the same pass.
+signoff drops any `.include` whose path ends in `sg13g2_stdcell.spice`, together with the kit's model libraries. It then supplies every `sg13g2_*` subcircuit that the deck instantiates, taken from the kit's netlist in libs.ref/sg13g2_stdcell/spice, with the MOS lines rewritten for ngspice. You therefore instance the cells by name and include nothing. This was read in the signoff sources and confirmed by a run. A copy of the first cut's smoke deck with the `.include` added gave the same figures, its run deck held no such line, and its cells.spice held only sg13g2_buf_1 and sg13g2_inv_1. The `$ROOT` in the d_cosim path is replaced by the project's root in the same pass.
 
 ## Results
 
-`seq_smoke` converts x = 55.3 LSB from reset with PWL decisions and compares every pin group 200 ns after each falling edge (reset, cycles 0 to 9 and the next cycle 0). `pin_delay_ns` runs from the clock edge that starts cycle 0 to `samp` at the core pin, each pin loaded by an sg13g2_inv_1 and 2 fF. Mismatch was off. The wall times are of two runs each on the shared machine, and the ngspice run itself took 5.3 s at typical when it was timed alone.
+The first cut had a smoke deck, `seq_smoke`, which converted x = 55.3 LSB from reset with PWL decisions and compares every pin group 200 ns after each falling edge (reset, cycles 0 to 9 and the next cycle 0). `pin_delay_ns` runs from the clock edge that starts cycle 0 to `samp` at the core pin, each pin loaded by an sg13g2_inv_1 and 2 fF. Mismatch was off. The wall times are of two runs each on the shared machine, and the ngspice run itself took 5.3 s at typical when it was timed alone. The deck was removed after these runs, because no configuration ran it and conv_stair exercises the same bridge from reset at every corner. The table below is kept as the record of its last runs.
 
 | corner | code | failures | pin_delay_ns | `signoff sim` wall time |
 |---|---|---|---|---|
