@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_LIB  := $(COSIM_DIR)/whirladc_seq_cosim.so
 SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test unit stair review cosim dacarray dac-match seq-tb seq-synth clean
+.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth layout kit-rules clean
 
 CONFIG := signoff/whirladc.toml
 
@@ -32,12 +32,20 @@ review: cosim
 	signoff sim $(CONFIG) sampctl_edges --corner fast
 	signoff sim $(CONFIG) tcmp_noise --corner typical
 
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: cosim
+	python3 tools/crossings.py 4
+
 # Regenerate the capacitor array and the DAC bench from their generators
 dacarray:
 	python3 tools/gen_dacarray.py
 
 dac-match:
 	python3 tools/gen_dac_match.py
+
+# Draw the comparator leaves into build/gds
+layout:
+	$(PYTHON_EXE) layout/comparators.py
 
 cosim: $(COSIM_LIB)
 
@@ -74,6 +82,11 @@ seq-synth: $(RTL_SEQ)
 	    write_verilog -noattr build/seq_synth/whirladc_seq.v"
 	awk '/Printing statistics/ { text = "" } { text = text $$0 "\n" } END { printf "%s", text }' \
 	    build/seq_synth/yosys.log | grep -E 'cells|sg13g2_|area'
+
+# Measure LU.b and the wide-metal spacing on the drawn cells
+kit-rules:
+	@ls build/gds/*.gds > /dev/null 2>&1 || { echo "kit-rules: no GDS in build/gds"; exit 1; }
+	python3 tools/kit_rules.py build/gds/*.gds
 
 clean:
 	rm -rf build/cosim build/seq_bench build/seq_synth
