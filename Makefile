@@ -9,12 +9,17 @@ SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 .PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth layout kit-rules clean
 
 CONFIG := signoff/whirladc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cosim
 
-# Run every test: the unit tests, then the whole sign-off
-test: unit cosim
-	signoff run $(CONFIG)
+# Run every test: the unit tests, the kit rules on the drawn cells, then every sign-off
+# configuration whole. A failed configuration doesn't stop the next one, but fails the target.
+test: unit cosim layout kit-rules
+	status=0; for config in $(CONFIGS); do \
+	    echo "test: signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -5,7 +5,6 @@
 * clock inverter
 XMc_p clkn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; drives the six clocked latch gates
 XMc_n clkn clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Cw_clkn clkn vss 2f   ; wire estimate
 
 * latch en_t while the clock is low
 XMt1 t_a en_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; input clocked inverter, minimum
@@ -18,12 +17,6 @@ XMt7 t_c t_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; feedback clocked inver
 XMt8 t_x clkn t_c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMt9 t_x clk t_d vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt10 t_d t_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Cw_t_x t_x vss 1f   ; wire estimate
-Cw_t_q t_q vss 1f   ; wire estimate
-Cw_t_a t_a vss 0.5f   ; wire estimate
-Cw_t_b t_b vss 0.5f   ; wire estimate
-Cw_t_c t_c vss 0.5f   ; wire estimate
-Cw_t_d t_d vss 0.5f   ; wire estimate
 
 * gate clk_t
 XMt11 t_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; NAND of clock and latched enable
@@ -32,8 +25,6 @@ XMt13 t_n clk t_e vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt14 t_e t_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt15 clk_t t_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; drives both tcmp clock inputs
 XMt16 clk_t t_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Cw_t_n t_n vss 1f   ; wire estimate
-Cw_t_e t_e vss 0.5f   ; wire estimate
 
 * latch en_b while the clock is low
 XMb1 b_a en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; same latch as en_t
@@ -46,12 +37,6 @@ XMb7 b_c b_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMb8 b_x clkn b_c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMb9 b_x clk b_d vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMb10 b_d b_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Cw_b_x b_x vss 1f   ; wire estimate
-Cw_b_q b_q vss 1f   ; wire estimate
-Cw_b_a b_a vss 0.5f   ; wire estimate
-Cw_b_b b_b vss 0.5f   ; wire estimate
-Cw_b_c b_c vss 0.5f   ; wire estimate
-Cw_b_d b_d vss 0.5f   ; wire estimate
 
 * gate clk_b
 XMb11 b_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; NAND of clock and latched enable
@@ -60,8 +45,6 @@ XMb13 b_n clk b_e vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMb14 b_e b_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMb15 clk_b b_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; drives one blatch clock input
 XMb16 clk_b b_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Cw_b_n b_n vss 1f   ; wire estimate
-Cw_b_e b_e vss 0.5f   ; wire estimate
 
 * latch en_p while the clock is low
 XMp1 p_a en_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; same latch as en_t
@@ -74,18 +57,11 @@ XMp7 p_c p_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMp8 p_x clkn p_c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMp9 p_x clk p_d vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMp10 p_d p_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Cw_p_x p_x vss 1f   ; wire estimate
-Cw_p_q p_q vss 1f   ; wire estimate
-Cw_p_a p_a vss 0.5f   ; wire estimate
-Cw_p_b p_b vss 0.5f   ; wire estimate
-Cw_p_c p_c vss 0.5f   ; wire estimate
-Cw_p_d p_d vss 0.5f   ; wire estimate
 
 * buffer pre_en
 XMp11 p_n p_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; two inverters to bpre's enable inverter
 XMp12 p_n p_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMp13 pre_en p_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMp14 pre_en p_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Cw_p_n p_n vss 1f   ; wire estimate
 
 .ends cmpgate

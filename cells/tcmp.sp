@@ -5,23 +5,17 @@
 * clock inverter
 XMci_p ckb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; small, drives tail and reset gates only
 XMci_n ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Cw_ckb ckb vss 1.5f   ; wire estimate
 
 * tail and input pair
 XMtail tail ckb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1   ; weak tail, pair in weak inversion integrates longer
-Cw_tail tail vss 1f   ; wire estimate
 XMin1 sn inp tail vdd sg13_lv_pmos w=1.5u l=0.4u ng=1   ; area for offset, gate cap under the 8 fF top-plate budget
 XMin2 sp inn tail vdd sg13_lv_pmos w=1.5u l=0.4u ng=1   ; matched to XMin1
-Cw_sn sn vss 1f   ; wire estimate
-Cw_sp sp vss 1f   ; wire estimate
 
 * regenerative latch
 XMlp1 on op sn vdd sg13_lv_pmos w=0.6u l=0.2u ng=1   ; cascode of the pair, sized for matching
 XMlp2 op on sp vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 XMln1 on op vss vss sg13_lv_nmos w=1u l=0.3u ng=1   ; NMOS pair carries the worst A_VT, kept above minimum
 XMln2 op on vss vss sg13_lv_nmos w=1u l=0.3u ng=1
-Cw_on on vss 1f   ; wire estimate
-Cw_op op vss 1f   ; wire estimate
 
 * integration capacitors
 * The noise of the integrating pair goes as kT over the charge it moves, so these set it.
@@ -45,9 +39,5 @@ XMsq1 outn_a op vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMsq2 outn outp outn_a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMsr1 outn op vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMsr2 outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Cw_outp_a outp_a vss 0.5f   ; wire estimate
-Cw_outn_a outn_a vss 0.5f   ; wire estimate
-Cw_outp outp vss 1f   ; wire estimate
-Cw_outn outn vss 1f   ; wire estimate
 
 .ends tcmp

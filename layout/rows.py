@@ -1,0 +1,232 @@
+# Device rows, channels and risers
+
+from collections import defaultdict
+
+import klayout.db as db
+
+from kit import PITCH, VIA, snap
+
+GATE_OFFSET = 0.34    # gate contact centre from the end of the source and drain strips
+DEVICE_GAP = 0.21     # Activ space, which also keeps the via pads 0.3 um apart
+TRACK_CAP = 0.145     # half a via and the 0.05 um end cap
+IDENTITY = db.DCplxTrans()
+STUB_MINIMUM = 0.61   # keeps a stub above 0.144 um2 of Metal2
+
+
+class Block:
+    """Horizontal Metal3 tracks in named channels, Metal2 stubs and Metal4 risers."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.track_y = {}
+        self.points = defaultdict(list)
+
+    # Give each entry of a channel its own track
+    # An entry is a net, or a tuple of nets whose points never overlap along the track.
+    def channel(self, name, y_first, entries, step=PITCH):
+        for index, entry in enumerate(entries):
+            if entry is None:
+                continue
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                self.track_y[(name, net)] = snap(y_first + index * step)
+        return snap(y_first + (len(entries) - 1) * step)
+
+    def y(self, channel, net):
+        return self.track_y[(channel, net)]
+
+    # Run a Metal2 stub from a Metal1 pad to a track
+    def stub(self, x, y_from, channel, net):
+        y_track = self.y(channel, net)
+        self.canvas.square("Via1", x, y_from, VIA)
+        self.canvas.wire("Metal2", x, y_from, x, y_track, cap=TRACK_CAP)
+        if abs(y_track - y_from) < STUB_MINIMUM:
+            beyond = y_from + (STUB_MINIMUM if y_track >= y_from else -STUB_MINIMUM)
+            self.canvas.wire("Metal2", x, y_from, x, beyond)
+        self.canvas.square("Via2", x, y_track, VIA)
+        self.points[(channel, net)].append(x)
+
+    # Join one net's tracks in every channel with a Metal4 riser
+    def riser(self, net, x):
+        keys = [key for key in self.track_y if key[1] == net]
+        ys = [self.track_y[key] for key in keys]
+        if len(ys) < 2:
+            raise ValueError("riser of %s reaches fewer than two tracks" % net)
+        for key in keys:
+            self.canvas.square("Via3", x, self.track_y[key], VIA)
+            self.points[key].append(x)
+        self.canvas.wire("Metal4", x, min(ys), x, max(ys), cap=TRACK_CAP)
+
+    # Mark a track point reached from above, such as a via stack
+    def reach(self, channel, net, x):
+        self.points[(channel, net)].append(x)
+
+    # Draw every track from its first to its last point
+    def finish(self, minimum=0.8):
+        for key, xs in self.points.items():
+            y = self.track_y[key]
+            left, right = min(xs), max(xs)
+            if right - left < minimum:
+                middle = (left + right) / 2
+                left, right = middle - minimum / 2, middle + minimum / 2
+            self.canvas.wire("Metal3", left, y, right, y, cap=TRACK_CAP)
+
+    def span(self, channel, net):
+        xs = self.points[(channel, net)]
+        return min(xs), max(xs)
+
+
+class Row:
+    """MOS devices side by side, gates contacted on one side and diffusions on the other."""
+
+    def __init__(self, canvas, block, kind, edge_y, gate_side, gate_channel, diffusion_channel, x=0.0):
+        self.canvas = canvas
+        self.block = block
+        self.kind = kind
+        self.edge_y = edge_y
+        self.gate_side = gate_side
+        self.gate_channel = gate_channel
+        self.diffusion_channel = diffusion_channel
+        self.x = x
+        self.x_left = x
+        self.activ = []
+
+    # Place one device and wire its left diffusion, gate and right diffusion
+    # Fingers alternate between the left and the right net, and a poly bar joins the gates.
+    def mos(self, name, left, gate, right, w, l, ng=1, dummy=None, leftward=False):
+        canvas = self.canvas
+        cell_index = canvas.variant(self.kind, w="%gu" % w, l="%gu" % l, ng="%d" % ng)
+        activ = canvas.shapes_of(cell_index, IDENTITY, "Activ")[0]
+        x0 = self.x_left - activ.right if leftward else self.x - activ.left
+        y0 = self.edge_y - activ.bottom if self.gate_side == "down" else self.edge_y - activ.top
+        trans = canvas.place(cell_index, x0, y0)
+        strips = sorted(canvas.shapes_of(cell_index, trans, "Metal1"), key=lambda box: box.left)
+        fingers = sorted(canvas.shapes_of(cell_index, trans, "GatPoly"), key=lambda box: box.left)
+        placed = canvas.shapes_of(cell_index, trans, "Activ")[0]
+        self.activ.append(placed)
+        if leftward:
+            self.x_left = snap(placed.left - DEVICE_GAP)
+        else:
+            self.x = snap(placed.right + DEVICE_GAP)
+
+        sign = -1 if self.gate_side == "down" else 1
+        if self.gate_side == "down":
+            strip_gate_end = min(strip.bottom for strip in strips)
+            strip_far = [strip.top for strip in strips]
+        else:
+            strip_gate_end = max(strip.top for strip in strips)
+            strip_far = [strip.bottom for strip in strips]
+
+        # gate contact
+        gate_x = snap(fingers[len(fingers) // 2].center().x)
+        gate_y = snap(strip_gate_end + sign * GATE_OFFSET)
+        for poly in fingers:
+            poly_end = poly.bottom if self.gate_side == "down" else poly.top
+            canvas.box("GatPoly", poly.left, poly_end, poly.right, gate_y)
+        if len(fingers) > 1:
+            canvas.box("GatPoly", fingers[0].left, gate_y - 0.15, fingers[-1].right, gate_y + 0.15)
+        canvas.poly_contact(gate_x, gate_y)
+        canvas.box("Metal1", gate_x - 0.15, gate_y - 0.155, gate_x + 0.15, gate_y + 0.155)
+
+        # diffusion pads
+        pads = []
+        for strip, far in zip(strips, strip_far):
+            pad_x = snap(strip.center().x)
+            pad_y = snap(far - sign * 0.095)
+            canvas.box("Metal1", pad_x - 0.105, far + sign * 0.1, pad_x + 0.105, pad_y - sign * 0.145)
+            pads.append((pad_x, pad_y))
+
+        if dummy is not None:
+            # Tie gate, source and drain in Metal1 across the gate side, so LVS drops the device.
+            canvas.box("Metal1", strips[0].left, gate_y, strips[-1].right, strip_gate_end - sign * 0.1)
+            self.block.stub(pads[0][0], pads[0][1], self.diffusion_channel, dummy)
+        else:
+            self.block.stub(gate_x, gate_y, self.gate_channel, gate)
+            for index, (pad_x, pad_y) in enumerate(pads):
+                self.block.stub(pad_x, pad_y, self.diffusion_channel, right if index % 2 else left)
+        return placed
+
+    # Place a well or substrate tie and take it to its supply track
+    def tap(self, net, gap=1.0, leftward=False, lift=0.0):
+        canvas = self.canvas
+        kind = "ntap1" if self.kind == "pmos" else "ptap1"
+        size = 1.0 if kind == "ntap1" else 0.78
+        if leftward:
+            x = snap(self.x_left - gap + DEVICE_GAP - size)
+        else:
+            x = snap(self.x + gap - DEVICE_GAP)
+        y = self.edge_y + lift if self.gate_side == "down" else self.edge_y - size - lift
+        cell_index, trans = canvas.pcell(kind, x, y, w="%gu" % size, l="%gu" % size)
+        activ = canvas.shapes_of(cell_index, trans, "Activ")[0]
+        centre = activ.center()
+        self.block.stub(snap(centre.x), snap(centre.y), self.diffusion_channel, net)
+        if leftward:
+            self.x_left = snap(activ.left - gap)
+        else:
+            self.x = snap(activ.right + gap)
+        return activ
+
+    # Place a matched pair mirrored about the row centre, the right one with its nets swapped
+    def pair(self, names, left, gate, right, w, l, swap):
+        self.mos(names[0], left, gate, right, w, l, leftward=True)
+        return self.mos(names[1], swap.get(right, right), swap.get(gate, gate), swap.get(left, left), w, l)
+
+
+# Draw a MIM capacitor and take its top plate up to a track
+def mim(canvas, block, x, y, size, channel, net):
+    cell_index, trans = canvas.pcell("cmim", x, y, w="%gu" % size, l="%gu" % size)
+    centre = snap(x + size / 2)
+    y_track = block.y(channel, net)
+
+    # Widen the top plate to the TopMetal1 minimum and run it up to the track
+    half = max(size / 2 - 0.14, 0.82)
+    canvas.box("TopMetal1", centre - 0.82, y + size / 2 - half, centre + 0.82, y_track + 0.82)
+    canvas.square("TopVia1", centre, y_track, 0.42)
+    canvas.square("Metal5", centre, y_track, 0.62)
+    canvas.via(centre, y_track, "Metal3", "Metal5", bare=("Metal3",))
+    block.reach(channel, net, centre)
+    return canvas.shapes_of(cell_index, trans, "Metal5")[0]
+
+
+# Drop a Metal4 line from a Metal5 plate to a track
+def plate_drop(canvas, block, x, y_plate, channel, net):
+    y_track = block.y(channel, net)
+    canvas.square("Via4", x, y_plate, VIA)
+    canvas.square("Metal5", x, y_plate, 0.29)
+    canvas.wire("Metal4", x, y_plate, x, y_track, cap=TRACK_CAP)
+    canvas.square("Via3", x, y_track, VIA)
+    block.reach(channel, net, x)
+
+
+# Draw two interleaved series chains of straight rsil segments, A B B A along x
+# Each chain runs up one segment and down the next. At each end one chain joins neighbours
+# in Metal1 and the other hops over them in Metal2. All four chain ends are at the bottom.
+def rsil_pair(canvas, block, x0, y0, segments, length, pitch, channel, starts, end):
+    heads = {}
+    for position in range(2 * segments):
+        x = snap(x0 + position * pitch)
+        canvas.pcell("rsil", x, y0, w="0.5u", l="%gu" % length)
+        centre = snap(x + 0.25)
+        heads[position] = {"bottom": (centre, snap(y0 - 0.2)), "top": (centre, snap(y0 + length + 0.2))}
+
+    def link(first, second, side):
+        (x1, y), (x2, _) = heads[first][side], heads[second][side]
+        canvas.box("Metal1", x1 - 0.23, y - 0.13, x2 + 0.23, y + 0.13)
+
+    def hop(first, second, side):
+        (x1, y), (x2, _) = heads[first][side], heads[second][side]
+        for x in (x1, x2):
+            canvas.square("Via1", x, y, 0.19)
+        canvas.wire("Metal2", x1, y, x2, y, cap=0.145)
+
+    for base in range(0, 2 * segments, 4):
+        hop(base, base + 3, "top")
+        link(base + 1, base + 2, "top")
+        if base + 4 < 2 * segments:
+            link(base + 3, base + 4, "bottom")
+        if base + 5 < 2 * segments:
+            hop(base + 2, base + 5, "bottom")
+
+    last = 2 * segments - 1
+    for position, net in [(0, starts[0]), (1, starts[1]), (last - 1, end), (last, end)]:
+        x, y = heads[position]["bottom"]
+        block.stub(x, y, channel, net)
