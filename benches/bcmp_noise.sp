@@ -79,7 +79,7 @@ echo "gain = $gain"
 echo "bcmp_noise: latch transient for tint"
 alterparam vlcm = $cm
 reset
-save xlatch.ckb xlatch.op @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_ln.nsg13_lv_nmos[vth]
+save xlatch.ckb xlatch.op xlatch.on @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_ln.nsg13_lv_nmos[vth]
 tran 0.005n 40n
 let half = vsup/2
 meas tran tedge when v(xlatch.ckb)=$&half fall=1
@@ -91,7 +91,8 @@ let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 * end at the first of the NMOS pair's threshold and the pair leaving saturation
 * A balanced latch can settle with its nodes under the NMOS threshold, so that crossing may
 * never come. The scan below finds whichever comes first without a failing measure.
-let vop = v(xlatch.op)
+* Either latch node may rise first, so the higher of the two ends the window.
+let vop = (v(xlatch.op) + v(xlatch.on) + abs(v(xlatch.op) - v(xlatch.on)))/2
 let tend = 0
 let k = 0
 while k < length(time)
@@ -134,15 +135,16 @@ let vsx = vsup
 alterparam vclk = $&vsx
 alterparam rhold = 1
 reset
-save hold xlatch.op @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
+save hold xlatch.op xlatch.on @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
 dc vhold 0 $&vsx 0.01
+let vlatch = (v(xlatch.op) + v(xlatch.on) + abs(v(xlatch.op) - v(xlatch.on)))/2
 let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 let sweep = v(hold)
 let pick = -1
 let k = 0
 while k < length(sweep)
   if excess[k] ge margin
-    if v(xlatch.op)[k] lt $vthn_s
+    if vlatch[k] lt $vthn_s
       let pick = sweep[k]
     end
   end

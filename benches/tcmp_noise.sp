@@ -47,7 +47,7 @@ XMrep_ln rep_nd rep_ng 0 0 sg13_lv_nmos w=1u l=0.3u ng=1   ; as tcmp's XMln1
 .control
 set num_threads=1
 let margin = 0.02
-save xdut.ckb xdut.op @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_ln.nsg13_lv_nmos[vth]
+save xdut.ckb xdut.op xdut.on @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_ln.nsg13_lv_nmos[vth]
 
 * time the integration from the cell's clock edge
 echo "tcmp_noise: transient for tint"
@@ -62,7 +62,8 @@ let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 * end at the first of the NMOS pair's threshold and the pair leaving saturation
 * A balanced latch can settle with its nodes under the NMOS threshold, so that crossing may
 * never come. The scan below finds whichever comes first without a failing measure.
-let vop = v(xdut.op)
+* Either latch node may rise first, so the higher of the two ends the window.
+let vop = (v(xdut.op) + v(xdut.on) + abs(v(xdut.op) - v(xdut.on)))/2
 let tend = 0
 let k = 0
 while k < length(time)
@@ -109,15 +110,16 @@ let vsx = vsup
 alterparam vclk = $&vsx
 alterparam rhold = 1
 reset
-save hold xdut.op @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
+save hold xdut.op xdut.on @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss]
 dc vhold 0 $&vsx 0.01
+let vlatch = (v(xdut.op) + v(xdut.on) + abs(v(xdut.op) - v(xdut.on)))/2
 let excess = @n.xmrep_in.nsg13_lv_pmos[vds] - @n.xmrep_in.nsg13_lv_pmos[vdss]
 let sweep = v(hold)
 let pick = -1
 let k = 0
 while k < length(sweep)
   if excess[k] ge margin
-    if v(xdut.op)[k] lt $vthn_s
+    if vlatch[k] lt $vthn_s
       let pick = sweep[k]
     end
   end

@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from kit import PITCH, Canvas, snap  # noqa: E402
-from rows import DEVICE_GAP, Block, Row, mim, plate_drop, rsil_pair  # noqa: E402
+from kit import PITCH, VIA, Canvas, snap  # noqa: E402
+from rows import DEVICE_GAP, Block, Row, StubClash, mim, plate_tie, rsil_pair  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
@@ -14,105 +14,179 @@ GDS_DIR = os.path.join(ROOT, "build", "gds")
 CAP_PITCH = 4.4       # keeps the top plates 1.64 um apart on TopMetal1
 CHANNEL_GAP = 0.6     # between the last track of one channel and the first of the next
 GROUP_GAP = 1.0
-LATCH_PITCH = 0.6     # over the 0.41 um minimum, to cut the coupling between latch nodes
+TWIST = 0.6           # half the span of the sn and sp track swap
 
 
 SWAP = {"sn": "sp", "sp": "sn", "on": "op", "op": "on", "outp": "outn", "outn": "outp",
         "outp_a": "outn_a", "outn_a": "outp_a", "inp": "inn", "inn": "inp"}
 
 
-def latch(name, sizes, caps):
+def latch(name, sizes, caps, gaps):
     canvas = Canvas(name)
     block = Block(canvas)
 
-    # Channels and rows, bottom up. Nets of the two halves share a track where their spans
-    # never meet, every other stack reads the same from both ends with the halves swapped,
-    # and the clock tracks that break that order keep three pitches from the latch nodes.
+    # Channels and rows, bottom up
+    # A net of one half shares its track with its mirror net of the other half. Inp and inn,
+    # on and op and outp and outn cross the axis over the input pair and the cross-coupled
+    # gates, so the gate channel gives each its own track and reads the same from either end
+    # with the halves swapped, ckb at both ends. Sn and sp cross over the input pair and swap
+    # tracks at the axis (sn~ and sp~ are their right and left parts). Empty tracks keep the
+    # latch nodes off their neighbours, and the supplies run in Metal1 rails beyond the pads.
     cap_size = sizes["cap"]
-    plate_top = cap_size + 0.6
-    nsd_top = block.channel("nsd", plate_top + 1.0, step=LATCH_PITCH, entries=[
-        "vss", ("on", "op"), ("sn", "sp"), ("outp", "outn"), None, "ckb"])
-    nmos_edge = snap(nsd_top + 0.5 + sizes["ln_w"])
-    ngate_top = block.channel("ngate", nmos_edge + 0.8, step=LATCH_PITCH, entries=[
-        "ckb", None, None, "on", "outp", "outn", "op", None, None, "clk"])
-    pgate_top = block.channel("pgate", ngate_top + CHANNEL_GAP, step=LATCH_PITCH, entries=[
-        "clk", None, None, "on", "inp", "outp", "ckb", "outn", "inn", "op"])
-    pmos_edge = snap(pgate_top + 0.8)
-    pmos_height = max(sizes["in_w"] / 2, 0.6)
-    block.channel("psd", pmos_edge + pmos_height + 0.5, step=LATCH_PITCH, entries=[
-        "vdd", ("outp_a", "outn_a"), "sn", "tail", "sp", ("on", "op"), ("outp", "outn"), None, None, "ckb"])
+    nsd_top = block.channel("nsd", cap_size + 1.15, [("sn", "sp"), None, ("on", "op"), None, ("outp", "outn")])
+    nmos_edge = snap(nsd_top + 1.22 + sizes["ln_w"])
+    gate_top = block.channel("gate", nmos_edge + 0.8, ["ckb", None, "outp", "inn", None, "on", None, "op", None,
+                                                       "inp", "outn", None, "ckb~"])
+    pmos_edge = snap(gate_top + 0.8)
+    pmos_height = max(sizes["in_w"] / len(sizes["pattern"]), 0.6)
+    block.channel("psd", pmos_edge + pmos_height + 1.22, [("sn", "sp"), ("sp~", "sn~"), None, "tail", None,
+                                                          ("on", "op"), None, ("outp", "outn")])
 
-    # PMOS row, mirrored about x = 0 with the common-centroid input pair in the middle
-    pmos = Row(canvas, block, "pmos", pmos_edge, "down", "pgate", "psd")
-    pmos.x, pmos.x_left = DEVICE_GAP / 2, -DEVICE_GAP / 2
-    unit_w, unit_l = sizes["in_w"] / 2, sizes["in_l"]
-    pmos.pair(("Min2a", "Min2b"), "tail", "inn", "sp", unit_w, unit_l, {})
-    pmos.pair(("Min1a", "Min1b"), "sn", "inp", "tail", unit_w, unit_l, {})
+    # PMOS row, mirrored about x = 0, with the clock inverter in the middle
+    pmos = Row(canvas, block, "pmos", pmos_edge, "down", "gate", "psd")
+    pmos.defer("vdd", pmos_height)
+    pmos.twist = {"sn": ("sn", "sn~"), "sp": ("sp~", "sp")}
+    pmos.manual = {"ckb"}
+    pmos.mos("Mci_p", "vdd", None, "ckb", 0.5, 0.13, ng=2, centred=True)
+    clock_p, clock_pad_p = pmos.gate_point, pmos.pads[1]
+    pmos.pair(("Mtail_a", "Mtail_b"), "tail", "ckb~", "vdd", sizes["tail_w"] / 2, sizes["tail_l"], SWAP)
+
+    # Input pair in units, each half the other's mirror with inp and inn swapped, so both
+    # devices keep their centroid on the axis. Units alternate their orientation, so that
+    # neighbouring strips of one net are bridged.
+    unit_w, unit_l = sizes["in_w"] / len(sizes["pattern"]), sizes["in_l"]
+    gates, drains = {"A": "inp", "B": "inn"}, {"A": "sn", "B": "sp"}
+    for index, unit in enumerate(sizes["pattern"]):
+        names = ("Min%s%d_left" % (unit, index), "Min%s%d_right" % (unit, index))
+        if index % 2:
+            pmos.pair(names, "tail", gates[unit], drains[unit], unit_w, unit_l, SWAP)
+        else:
+            pmos.pair(names, drains[unit], gates[unit], "tail", unit_w, unit_l, SWAP)
     pmos.mos("Min_dummy1", None, None, None, unit_w, unit_l, dummy="vdd", leftward=True)
     pmos.mos("Min_dummy2", None, None, None, unit_w, unit_l, dummy="vdd")
 
-    # Split the tail and the clock inverter into halves beside the dummies, so the clock nets
-    # load both sides of the latch alike and stay short.
-    pmos.pair(("Mtail_a", "Mtail_b"), "tail", "ckb", "vdd", sizes["tail_w"] / 2, sizes["tail_l"], SWAP)
-    pmos.pair(("Mci_p_a", "Mci_p_b"), "vdd", "clk", "ckb", 0.25, 0.13, SWAP)
     pmos.pair(("Mlp1", "Mlp2"), "on", "op", "sn", 0.6, 0.2, SWAP)
-    pmos.pair(("Msp2", "Msq2"), "outp_a", "outn", "outp", 0.6, 0.13, SWAP)
-    pmos.pair(("Msp1", "Msq1"), "vdd", "on", "outp_a", 0.6, 0.13, SWAP)
+    on_x = -pmos.pads[-1][0]
+    pmos.pair(("Msp1", "Msq1"), "outp_a", "on", "vdd", 0.6, 0.13, SWAP)
+    pmos.pair(("Msp2", "Msq2"), "outp", "outn", "outp_a", 0.6, 0.13, SWAP)
+    outp_x = -pmos.pads[-1][0]
     well_left = pmos.tap("vdd", leftward=True)
     well_right = pmos.tap("vdd")
+    pmos.connect()
     canvas.box("NWell", well_left.left - 0.24, pmos_edge - 0.31, well_right.right + 0.24,
                pmos_edge + max(pmos_height, 1.0) + 0.31)
 
-    # NMOS row, mirrored about x = 0 with the clock inverter in the middle
-    nmos = Row(canvas, block, "nmos", nmos_edge, "up", "ngate", "nsd")
-    nmos.x = -0.405
-    inverter = nmos.mos("Mci_n", "vss", "clk", "ckb", 0.3, 0.13)
-    nmos.x_left = snap(inverter.left - DEVICE_GAP)
-    nmos.pair(("Mln1", "Mln2"), "vss", "op", "on", sizes["ln_w"], sizes["ln_l"], SWAP)
-    nmos.pair(("Mro1", "Mro2"), "on", "ckb", "vss", 0.15, 0.13, SWAP)
-    nmos.pair(("Mrs1", "Mrs2"), "sn", "ckb", "vss", 0.15, 0.13, SWAP)
-    nmos.pair(("Msn1", "Msr1"), "outp", "on", "vss", 0.3, 0.13, SWAP)
-    nmos.pair(("Msn2", "Msr2"), "vss", "outn", "outp", 0.3, 0.13, SWAP)
+    # NMOS row, mirrored like the PMOS row
+    nmos = Row(canvas, block, "nmos", nmos_edge, "up", "gate", "nsd")
+    nmos.defer("vss", sizes["ln_w"])
+    nmos.manual = {"ckb"}
+    nmos.mos("Mci_n", "vss", None, "ckb", 0.3, 0.13, ng=2, centred=True)
+    clock_n, clock_pad_n = nmos.gate_point, nmos.pads[1]
+    for names, left, gate, right, w, l in [(("Mrs1", "Mrs2"), "sn", "ckb", "vss", 0.15, 0.13),
+                                           (("Mro1", "Mro2"), "on", "ckb", "vss", 0.15, 0.13),
+                                           (("Mln1", "Mln2"), "vss", "op", "on", sizes["ln_w"], sizes["ln_l"]),
+                                           (("Msn1", "Msr1"), "outp", "on", "vss", 0.3, 0.13),
+                                           (("Msn2", "Msr2"), "vss", "outn", "outp", 0.3, 0.13)]:
+        extra = gaps.get(names[0], 0.0)
+        nmos.x, nmos.x_left = snap(nmos.x + extra), snap(nmos.x_left - extra)
+        block.owner = names[0]
+        nmos.pair(names, left, gate, right, w, l, SWAP)
+        if names[0] == "Mrs1":
+            sn_x = -nmos.pads[-1][0]
+    block.owner = None
     nmos.tap("vss", leftward=True)
     nmos.tap("vss")
+    nmos.connect()
+
+    # Join the clock gates straight across the gate channel, and run ckb above them in
+    # Metal4 from drain to drain
+    for x, y in (clock_n, clock_p):
+        canvas.square("Via1", x, y, VIA)
+    canvas.wire("Metal2", clock_n[0], clock_n[1], clock_p[0], clock_p[1], cap=0.145)
+    for x, y in (clock_pad_n, clock_pad_p):
+        canvas.via(x, y, "Metal1", "Metal4")
+    canvas.wire("Metal4", 0.0, clock_pad_n[1], 0.0, clock_pad_p[1])
+    for net in ("ckb", "ckb~"):
+        canvas.square("Via3", 0.0, block.y("gate", net), VIA)
+        block.reach("gate", net, 0.0)
+
+    # Swap sn and sp between their two tracks at the axis, sn in Metal2 and sp in Metal4
+    low, high = block.y("psd", "sn"), block.y("psd", "sn~")
+    for net in ("sn", "sn~"):
+        block.reach("psd", net, 0.0)
+    for y in (low, high):
+        canvas.square("Via2", 0.0, y, VIA)
+    canvas.wire("Metal2", 0.0, low, 0.0, high, cap=0.2)
+    block.reach("psd", "sp~", -TWIST)
+    block.reach("psd", "sp", TWIST)
+    canvas.square("Via3", -TWIST, high, VIA)
+    canvas.square("Via3", TWIST, low, VIA)
+    canvas.wire("Metal4", -TWIST, high, TWIST, high, cap=0.145)
+    canvas.wire("Metal4", TWIST, low, TWIST, high, cap=0.145)
 
     # integration capacitors under the rows, mirrored like the devices
     plates = []
     count = len(caps)
-    for index, net in enumerate(caps):
-        centre = (index - (count - 1) / 2) * CAP_PITCH
+    centres = [snap((index - (count - 1) / 2) * CAP_PITCH) for index in range(count)]
+    for centre, net in zip(centres, caps):
         plates.append(mim(canvas, block, snap(centre - cap_size / 2), 0.0, cap_size, "nsd", net))
     canvas.box("Metal5", plates[0].left, plates[0].bottom, plates[-1].right, plates[-1].top)
-    for index in range(count - 1):
-        x = snap((index + 0.5 - (count - 1) / 2) * CAP_PITCH)
-        plate_drop(canvas, block, x, cap_size / 2, "nsd", "vss")
+    plate_tie(canvas, 0.0, cap_size / 2, nmos.rail[1])
 
-    # risers, mirrored
-    block.riser("ckb", 0.0)
-    for net, x in [("sn", -1.2), ("on", -3.3), ("outp", -5.4)]:
-        block.riser(net, x)
-        block.riser(SWAP[net], -x)
-    block.riser("clk", -4.35)
-    block.riser("clk", 4.35)
+    # Risers, mirrored, kept clear of the capacitor via stacks
+    def clear(x):
+        for centre in centres:
+            if abs(x - centre) < 0.65:
+                return snap(centre + (0.65 if x > centre else -0.65))
+        return x
 
-    block.finish()
+    for net, x in [("sn", sn_x), ("on", on_x), ("outp", outp_x)]:
+        block.riser(net, clear(x))
+        block.riser(SWAP[net], -clear(x))
+
+    # Give both clock tracks the same span, so outp and outn see the same clock
+    for x in block.span("gate", "ckb") + block.span("gate", "ckb~"):
+        for net in ("ckb", "ckb~"):
+            block.reach("gate", net, x)
+
+    block.finish(check=True)
 
     # ports
-    for channel, net in [("pgate", "inp"), ("pgate", "inn"), ("pgate", "clk"), ("nsd", "outp"),
-                         ("nsd", "outn"), ("psd", "vdd"), ("nsd", "vss")]:
+    for channel, net in [("gate", "inp"), ("gate", "inn"), ("nsd", "outp"), ("nsd", "outn")]:
         left, _ = block.span(channel, net)
         canvas.label("Metal3", left, block.y(channel, net), net)
+    canvas.label("Metal1", well_left.center().x, pmos.rail[1], "vdd")
+    canvas.label("Metal1", 0.0, nmos.rail[1], "vss")
+    canvas.label("Metal2", clock_n[0], (clock_n[1] + clock_p[1]) / 2, "clk")
     return canvas
 
 
+# Both rows reach the one gate channel, so widen the gap before an NMOS pair wherever one of
+# its gate stubs runs beside another net's stub from the PMOS row.
+def fitted_latch(name, sizes, caps):
+    gaps = {}
+    for _ in range(60):
+        try:
+            return latch(name, sizes, caps, gaps)
+        except StubClash as clash:
+            owner = next((owner for owner in clash.owners if owner), None)
+            if owner is None:
+                raise
+            gaps[owner] = snap(gaps.get(owner, 0.0) + 0.05)
+            print("layout: %s: %s, %s moved out by %.2f um" % (name, clash, owner, gaps[owner]), flush=True)
+    raise ValueError("%s: the gate stubs still clash after 60 moves" % name)
+
+
 def tcmp():
-    sizes = {"cap": 2.8, "tail_w": 0.3, "tail_l": 0.5, "in_w": 1.5, "in_l": 0.4, "ln_w": 1.0, "ln_l": 0.3}
-    return latch("tcmp", sizes, ["on", "sn", "sp", "op"])
+    sizes = {"cap": 2.8, "tail_w": 0.3, "tail_l": 0.5, "in_w": 1.5, "in_l": 0.4, "ln_w": 1.0, "ln_l": 0.3,
+             "pattern": "BBA"}
+    return fitted_latch("tcmp", sizes, ["on", "sn", "sp", "op"])
 
 
 def blatch():
-    sizes = {"cap": 1.6, "tail_w": 1.0, "tail_l": 0.13, "in_w": 1.0, "in_l": 0.2, "ln_w": 0.6, "ln_l": 0.2}
-    return latch("blatch", sizes, ["sn", "sp"])
+    sizes = {"cap": 1.6, "tail_w": 1.0, "tail_l": 0.13, "in_w": 1.0, "in_l": 0.2, "ln_w": 0.6, "ln_l": 0.2,
+             "pattern": "ABBA"}
+    return fitted_latch("blatch", sizes, ["sn", "sp"])
 
 
 def enable_latch(pmos, nmos, group, enable):

@@ -13,6 +13,14 @@ IDENTITY = db.DCplxTrans()
 STUB_MINIMUM = 0.61   # keeps a stub above 0.144 um2 of Metal2
 
 
+class StubClash(ValueError):
+    """Two gate stubs of different nets run side by side."""
+
+    def __init__(self, message, owners):
+        super().__init__(message)
+        self.owners = owners
+
+
 class Block:
     """Horizontal Metal3 tracks in named channels, Metal2 stubs and Metal4 risers."""
 
@@ -20,6 +28,9 @@ class Block:
         self.canvas = canvas
         self.track_y = {}
         self.points = defaultdict(list)
+        self.vias = defaultdict(list)
+        self.stubs = []
+        self.owner = None
 
     # Give each entry of a channel its own track
     # An entry is a net, or a tuple of nets whose points never overlap along the track.
@@ -34,6 +45,15 @@ class Block:
     def y(self, channel, net):
         return self.track_y[(channel, net)]
 
+    # Find the first of several channels that carries a net
+    def pick(self, channels, net):
+        if isinstance(channels, str):
+            return channels
+        for channel in channels:
+            if (channel, net) in self.track_y:
+                return channel
+        raise ValueError("no channel of %s carries %s" % (", ".join(channels), net))
+
     # Run a Metal2 stub from a Metal1 pad to a track
     def stub(self, x, y_from, channel, net):
         y_track = self.y(channel, net)
@@ -42,8 +62,16 @@ class Block:
         if abs(y_track - y_from) < STUB_MINIMUM:
             beyond = y_from + (STUB_MINIMUM if y_track >= y_from else -STUB_MINIMUM)
             self.canvas.wire("Metal2", x, y_from, x, beyond)
-        self.canvas.square("Via2", x, y_track, VIA)
+
+        # Land a stub that arrives beside another of its net on that one's via
+        near = [other for other in self.vias[(channel, net)] if abs(other - x) < PITCH - 1e-6]
+        if near:
+            self.canvas.wire("Metal2", x, y_track, near[0], y_track, cap=TRACK_CAP)
+        else:
+            self.canvas.square("Via2", x, y_track, VIA)
+            self.vias[(channel, net)].append(x)
         self.points[(channel, net)].append(x)
+        self.stubs.append((x, min(y_from, y_track), max(y_from, y_track), net, self.owner))
 
     # Join one net's tracks in every channel with a Metal4 riser
     def riser(self, net, x):
@@ -60,8 +88,18 @@ class Block:
     def reach(self, channel, net, x):
         self.points[(channel, net)].append(x)
 
+    # Refuse Metal2 stubs of different nets that run side by side closer than a track pitch
+    def check_stubs(self):
+        for index, (x1, low1, high1, net1, owner1) in enumerate(self.stubs):
+            for x2, low2, high2, net2, owner2 in self.stubs[index + 1:]:
+                if net1 != net2 and abs(x1 - x2) < PITCH - 1e-6 and low1 < high2 + 0.5 and low2 < high1 + 0.5:
+                    raise StubClash("stubs of %s and %s meet at x = %g and %g" % (net1, net2, x1, x2),
+                                    (owner1, owner2))
+
     # Draw every track from its first to its last point
-    def finish(self, minimum=0.8):
+    def finish(self, minimum=0.8, check=False):
+        if check:
+            self.check_stubs()
         for key, xs in self.points.items():
             y = self.track_y[key]
             left, right = min(xs), max(xs)
@@ -89,21 +127,37 @@ class Row:
         self.x = x
         self.x_left = x
         self.activ = []
+        self.rail = None
+        self.pending = None
+        self.twist = {}
+        self.manual = set()
+
+    # Hold diffusion pads back for connect(), which bridges neighbours and ties supplies to a
+    # Metal1 rail beyond the pads
+    def defer(self, rail_net, tallest):
+        far = self.edge_y + tallest if self.gate_side == "down" else self.edge_y - tallest
+        sign = 1 if self.gate_side == "down" else -1
+        self.rail = (rail_net, snap(far + sign * 0.57))
+        self.pending = []
 
     # Place one device and wire its left diffusion, gate and right diffusion
     # Fingers alternate between the left and the right net, and a poly bar joins the gates.
-    def mos(self, name, left, gate, right, w, l, ng=1, dummy=None, leftward=False):
+    def mos(self, name, left, gate, right, w, l, ng=1, dummy=None, leftward=False, centred=False):
         canvas = self.canvas
         cell_index = canvas.variant(self.kind, w="%gu" % w, l="%gu" % l, ng="%d" % ng)
         activ = canvas.shapes_of(cell_index, IDENTITY, "Activ")[0]
         x0 = self.x_left - activ.right if leftward else self.x - activ.left
+        if centred:
+            x0 = self.x - activ.center().x
         y0 = self.edge_y - activ.bottom if self.gate_side == "down" else self.edge_y - activ.top
         trans = canvas.place(cell_index, x0, y0)
         strips = sorted(canvas.shapes_of(cell_index, trans, "Metal1"), key=lambda box: box.left)
         fingers = sorted(canvas.shapes_of(cell_index, trans, "GatPoly"), key=lambda box: box.left)
         placed = canvas.shapes_of(cell_index, trans, "Activ")[0]
         self.activ.append(placed)
-        if leftward:
+        if centred:
+            self.x_left, self.x = snap(placed.left - DEVICE_GAP), snap(placed.right + DEVICE_GAP)
+        elif leftward:
             self.x_left = snap(placed.left - DEVICE_GAP)
         else:
             self.x = snap(placed.right + DEVICE_GAP)
@@ -118,6 +172,8 @@ class Row:
 
         # gate contact
         gate_x = snap(fingers[len(fingers) // 2].center().x)
+        if centred:
+            gate_x = snap((fingers[0].left + fingers[-1].right) / 2)
         gate_y = snap(strip_gate_end + sign * GATE_OFFSET)
         for poly in fingers:
             poly_end = poly.bottom if self.gate_side == "down" else poly.top
@@ -137,12 +193,27 @@ class Row:
 
         if dummy is not None:
             # Tie gate, source and drain in Metal1 across the gate side, so LVS drops the device.
-            canvas.box("Metal1", strips[0].left, gate_y, strips[-1].right, strip_gate_end - sign * 0.1)
-            self.block.stub(pads[0][0], pads[0][1], self.diffusion_channel, dummy)
+            # A narrow dummy's tie covers its strips, since it would leave a notch under 0.18 um
+            # against the pads.
+            tie_end = strip_gate_end - sign * 0.1
+            if abs(strip_far[0] - strip_gate_end) < 0.38:
+                tie_end = strip_far[0]
+            canvas.box("Metal1", strips[0].left, gate_y, strips[-1].right, tie_end)
+            if self.pending is not None:
+                self.pending.append((pads[0][0], pads[0][1], dummy))
+            else:
+                self.block.stub(pads[0][0], pads[0][1], self.block.pick(self.diffusion_channel, dummy), dummy)
         else:
-            self.block.stub(gate_x, gate_y, self.gate_channel, gate)
+            if gate is not None:
+                self.block.stub(gate_x, gate_y, self.block.pick(self.gate_channel, gate), gate)
             for index, (pad_x, pad_y) in enumerate(pads):
-                self.block.stub(pad_x, pad_y, self.diffusion_channel, right if index % 2 else left)
+                net = right if index % 2 else left
+                if self.pending is not None:
+                    self.pending.append((pad_x, pad_y, net))
+                else:
+                    self.block.stub(pad_x, pad_y, self.block.pick(self.diffusion_channel, net), net)
+        self.gate_point = (gate_x, gate_y)
+        self.pads = pads
         return placed
 
     # Place a well or substrate tie and take it to its supply track
@@ -158,12 +229,52 @@ class Row:
         cell_index, trans = canvas.pcell(kind, x, y, w="%gu" % size, l="%gu" % size)
         activ = canvas.shapes_of(cell_index, trans, "Activ")[0]
         centre = activ.center()
-        self.block.stub(snap(centre.x), snap(centre.y), self.diffusion_channel, net)
+        if self.rail is not None and net == self.rail[0]:
+            metal = canvas.shapes_of(cell_index, trans, "Metal1")[0]
+            canvas.box("Metal1", metal.left, centre.y, metal.right, self.rail[1])
+            self.pending += [(snap(activ.left), None, net), (snap(activ.right), None, net)]
+        else:
+            self.block.stub(snap(centre.x), snap(centre.y), self.block.pick(self.diffusion_channel, net), net)
         if leftward:
             self.x_left = snap(activ.left - gap)
         else:
             self.x = snap(activ.right + gap)
         return activ
+
+    # Bridge neighbouring pads of one net, tie the rail net's pads to the rail and stub the
+    # rest, one stub for each bridged group, from the pad nearest the axis
+    def connect(self):
+        canvas = self.canvas
+        rail_net, rail_y = self.rail
+        groups = []
+        for x, y, net in sorted(self.pending, key=lambda pad: pad[0]):
+            if y is None:
+                continue
+            last = groups[-1] if groups else None
+            if last and last[0] == net and x - last[1][-1][0] < 0.7:
+                x0, y0 = last[1][-1]
+                canvas.box("Metal1", x0 - 0.105, min(y0, y) - 0.1, x + 0.105, max(y0, y) + 0.1)
+                last[1].append((x, y))
+            else:
+                groups.append((net, [(x, y)]))
+        for net, pads in groups:
+            x, y = min(pads, key=lambda pad: (abs(pad[0]), pad[0]))
+            if net in self.twist:
+                net = self.twist[net][0 if x < 0 else 1]
+            if net in self.manual:
+                continue
+            if net == rail_net:
+                canvas.box("Metal1", x - 0.105, y, x + 0.105, rail_y)
+            else:
+                # A net bridged into one group and carried by no channel is wired already.
+                channels = self.diffusion_channel
+                channels = [channels] if isinstance(channels, str) else channels
+                local = len(pads) > 1 and [group[0] for group in groups].count(net) == 1
+                if not local or any((channel, net) in self.block.track_y for channel in channels):
+                    self.block.stub(x, y, self.block.pick(channels, net), net)
+        xs = [box.left for box in self.activ] + [box.right for box in self.activ]
+        xs += [x for x, y, net in self.pending if y is None]
+        canvas.wire("Metal1", min(xs), rail_y, max(xs), rail_y, width=0.3)
 
     # Place a matched pair mirrored about the row centre, the right one with its nets swapped
     def pair(self, names, left, gate, right, w, l, swap):
@@ -187,14 +298,12 @@ def mim(canvas, block, x, y, size, channel, net):
     return canvas.shapes_of(cell_index, trans, "Metal5")[0]
 
 
-# Drop a Metal4 line from a Metal5 plate to a track
-def plate_drop(canvas, block, x, y_plate, channel, net):
-    y_track = block.y(channel, net)
+# Tie a Metal5 plate to a Metal1 rail with a Metal4 line and a via stack
+def plate_tie(canvas, x, y_plate, y_rail):
     canvas.square("Via4", x, y_plate, VIA)
     canvas.square("Metal5", x, y_plate, 0.29)
-    canvas.wire("Metal4", x, y_plate, x, y_track, cap=TRACK_CAP)
-    canvas.square("Via3", x, y_track, VIA)
-    block.reach(channel, net, x)
+    canvas.wire("Metal4", x, y_plate, x, y_rail, cap=0.145)
+    canvas.via(x, y_rail, "Metal1", "Metal4", bare=("Metal1", "Metal4"))
 
 
 # Draw two interleaved series chains of straight rsil segments, A B B A along x

@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, so both noise benches (tcmp_noise, bcmp_
 
 Each latch figure is formed in three steps, all at the bench's corner.
 
-1. A short transient of the same cell with balanced inputs times the integration. tint starts where the cell's internal clock (ckb) falls through VDD/2 and ends at whichever comes first: the latch node op reaching the NMOS pair's threshold (vth of that device at the clock edge), or the input pair leaving saturation (Vds below Vdsat). The pair's current and gm are averaged over that window.
+1. A short transient of the same cell with balanced inputs times the integration. tint starts where the cell's internal clock (ckb) falls through VDD/2 and ends at whichever comes first: the higher of the latch nodes op and on reaching the NMOS pair's threshold (vth at the clock edge), or the input pair leaving saturation (Vds below Vdsat). The pair's current and gm are averaged over that window.
 2. The noise operating point has the clock high, so the tail and reset devices are exactly as in integration. Two ideal inductors from the bench hold the pair's drains (sn, sp) at a DC level and are open at the noise frequencies, so the drains keep their own load. A DC sweep of that level picks the highest one at which the pair still has 20 mV of Vds above Vdsat and op is still under the NMOS threshold. This is the last state of integration, where the pair's gm is lowest and the cascodes already conduct, so it is the pessimistic end of the saturated range.
 3. .noise from v(sn, sp) to the input source gives the input-referred density. It is integrated from a start between 100 Hz and 1 kHz up to widen/(2 tint). widen is the held gm over the window-average gm (never below 1). It keeps the integrator's gain (the pair's gm integrated over tint) from being overstated, since the window includes the tail's turn-on.
 
@@ -28,7 +28,9 @@ Each bench prints the point it used next to the transient's figures, so you can 
 | band_widen, band_mhz | gm ratio and band edge |
 | noise_mv | estimate, mV rms |
 
-The benches stop with an error when the clock edge, the end of the window or a saturated noise point is not found. The pair's current, gm, Vdsat and threshold are read from the devices (@n...), which works on the schematic only, so these benches need those reads replaced before the comparators run extracted.
+The benches stop with an error when the clock edge, the end of the window or a saturated noise point is not found. The pair's current, gm, Vdsat and the NMOS threshold are read from replica devices in the bench, whose terminals follow the cell's own nets (sn, tail, the input, on and op) through controlled sources, because extraction renumbers the cell's devices. bpre's current is read from its own supply source. On the schematic the replicas gave the same bcmp_noise figure as the device reads to five digits.
+
+With balanced inputs either latch node may rise first. The first drawn tcmp let on win at slow, and a window that waited for op alone never closed, so the window now ends on the higher of the two.
 
 ## Design failure
 

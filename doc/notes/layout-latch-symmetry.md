@@ -1,0 +1,52 @@
+# Symmetry and wiring of the latch layouts
+
+## Failure
+
+The first drawn tcmp and blatch passed DRC and LVS, but tcmp's extracted netlist used much more energy and had more offset than its schematic. `signoff run signoff/comparators.toml --only drc,lvs,pex -v` gave 59.7 fF of wiring in tcmp (683 um2) and 53.1 fF in blatch (586 um2). On the extracted tcmp, tcmp_energy at typical read 139.3 fJ (85.9 fJ on the schematic) and tcmp_offset at typical without mismatch read -1.45 mV (-0.04 mV on the schematic). The extraction loaded the halves unequally. Sn had 1.07 fF to vdd and sp 0.37 fF, and on had 0.88 fF to clk and op 0.61 fF.
+
+## Cause
+
+Every net had its own Metal3 track at a 0.6 um pitch, in four channels with 36 track places, and every Metal2 stub crossed most of its channel. Extracting copies of the GDS with layers removed put about 23 fF in the Metal3 tracks and 19 fF in the Metal2 stubs.
+
+The input pair was drawn A B B A, two units for each device, so sn came from the outer units and sp from the inner ones. No track order can then make sn the mirror image of sp, and in the first cut sn ran beside vdd and the well while sp ran beside tail. The offset is very sensitive to this. In a scratch copy of the tcmp_offset deck on the schematic, 0.4 fF more on sp moved the offset by 1.9 mV, and 0.4 fF more on op moved it by 0.66 mV. So sn and sp must match to about 0.1 fF.
+
+The same holds for the nets that cross the axis over the cross-coupled gates. In a trial of the new floorplan with on on the lowest track of the gate channel and op on the highest, the NMOS and PMOS stubs reached them from different sides, on and op differed by 0.6 fF, and the offset was -0.59 mV.
+
+## Fix
+
+Both latches are drawn by `latch` in layout/comparators.py as two rows mirrored about x = 0, with the nets of the right half swapped. The changes are listed below.
+
+- The input pair is split into units that make each half the mirror image of the other with inp and inn swapped, while both devices keep their centroid on the axis: B B A | A A B in tcmp (three 0.5 um units a device) and A B B A | B A A B in blatch (four 0.25 um units). A dummy tied to vdd ends the pair on each side.
+- Sn and sp swap tracks at the axis, so each runs on the lower track in its own half and on the upper track in the other half. The swap is the only place where the halves differ (sn jumps in Metal2, sp in Metal4).
+- Each net of one half shares a track with its mirror net of the other half. The gate channel carries, from the NMOS side, ckb, outp, inn, on, op, inp, outn and ckb again, with empty places around on and op and beside both clock tracks. It reads the same from either end with the halves swapped, and both clock tracks have the same span.
+- The clock inverters are two-finger devices on the axis. Clk runs straight across in Metal2 from gate to gate, and ckb in Metal4 from drain to drain.
+- The supplies run in Metal1 rails beyond the pads, neighbouring strips of one net are bridged in Metal1, and outp_a and outn_a need no track.
+- The capacitor nets take the lowest tracks above the capacitors, and the bottom plate is tied to the vss rail on the axis.
+- `fitted_latch` widens the gap before an NMOS pair wherever its gate stub would run beside a PMOS stub of another net.
+
+After the change, with the commands below (each `signoff sim` run with `--out` in its own folder under build/). The first-cut area, wiring and energy come from the same commands on the first cut. The other first-cut figures were taken with the same commands before this change and were not rerun here.
+
+| figure | corner | first cut | now | run |
+|---|---|---|---|---|
+| tcmp area | | 683 um2 | 502 um2 | `signoff run signoff/comparators.toml --only drc,lvs,pex -v` |
+| tcmp wiring | | 59.7 fF | 45.2 fF | same |
+| blatch area | | 586 um2 | 467 um2 | same |
+| blatch wiring | | 53.1 fF | 46.6 fF | same |
+| tcmp_energy | typical | 139.3 fJ | 114.8 fJ | `signoff sim signoff/whirladc.toml tcmp_energy --corner typical` |
+| tcmp_offset, no mismatch | typical | -1.45 mV | 0.20 mV | `... tcmp_offset --corner typical --samples 0` |
+| tcmp_offset sigma, 30 samples | typical | 4.94 mV | 4.87 mV | `... tcmp_offset --corner typical --samples 30 -j 2` |
+| tcmp_offset sigma, 30 samples | slow | 4.78 mV | 4.72 mV | `... --corner slow --samples 30 -j 2` |
+| tcmp_offset sigma, 30 samples | fast | 5.28 mV | 5.14 mV | `... --corner fast --samples 30 -j 2` |
+| tcmp_noise | typical | 0.37 mV | 0.39 mV | `... tcmp_noise --corner typical` |
+| tcmp_noise | slow | 0.26 mV | not measured | `... tcmp_noise --corner slow` |
+| tcmp_noise | fast | 0.49 mV | 0.52 mV | `... tcmp_noise --corner fast` |
+| bcmp_noise, 85 C | fast | 0.26 mV | 0.27 mV | `... bcmp_noise --corner fast` |
+| bcmp_delay | slow | 4.0 ns | 3.9 ns | `... bcmp_delay --corner slow` |
+
+All four comparator leaves pass DRC and LVS in that run, and `make kit-rules` passes. The offset without mismatch is quantised to the bench's 0.08 mV bisection step. Two layouts that differed only by two empty tracks read 3.99 mV and 4.87 mV of sigma at typical, so 30 samples resolve it to about a fifth. As expected, the lower load on sn and sp raised tcmp_noise at fast, which stays under its 0.6 mV budget.
+
+## Open
+
+tcmp_noise at slow gives no value. The bench ends the integration window when op reaches the NMOS threshold or the pair leaves saturation, within a 40 ns transient. With balanced inputs the new layout lets on win at slow, so op falls back and the window does not end before the transient does. In a scratch copy of the slow deck, inp 2 mV above inn gave a 17.9 ns window and 0.25 mV, and inp 2 mV below inn failed the same way. The first cut's offset happened to let op win. The bench needs to take the higher of on and op.
+
+tcmp's wiring is still above the 25 fF aim and tcmp_energy above the 110 fJ aim. In the same kind of layer-removal extraction, the 45.2 fF split into about 15 fF of Metal3 tracks, 10 fF of Metal2 stubs, 5 fF of Metal4, 4.5 fF around the MIM capacitors (the kit's cmim has about 0.55 fF of its own from the top plate) and 11 fF in Metal1, poly and contacts. Most of the Metal3 sits on the crossing pairs of the gate channel, which span the PMOS row because the NOR gates of the output latch sit at its ends beyond the input pair.
