@@ -5,18 +5,24 @@ conv_stair: whirladc ten-step staircase from power-up
 * Add a 1 Tohm shunt on every node, because the floating top plates stall the step control.
 * Run at reltol=1e-3, which halves the run time. The DAC thresholds of dac_match moved by
 * less than 0.002 LSB between reltol=1e-3 and 1e-4 at typical.
-* Tighten chgtol, because gear at the default stopped on 'timestep too small' at a comparator
-* edge in some mismatch samples, and trap did so during the supply ramp.
-.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16
+* Leave trtol at 1, which ngspice sets for a deck with XSPICE devices. At 7 the staircase ran
+* in two thirds of the time but read codes up to 6 LSB off at typical.
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 
-* supplies rise from 50 ns to 200 ns, clear of the clock edge at 250 ns
-Vvdd vdd_src 0 pwl(0 0 50n 0 200n {vdd})
+* Ramp the supplies, the bias and the inputs together from 50 ns to 200 ns, clear of the clock
+* edge at 250 ns, so that the run starts from the all-zero operating point. Break the supply
+* ramp every 10 ns, because long steps across it stopped the run on 'timestep too small'.
+Vvdd vdd_src 0 pwl(0 0 50n 0 60n {vdd/15} 70n {2*vdd/15} 80n {3*vdd/15} 90n {4*vdd/15}
++ 100n {5*vdd/15} 110n {6*vdd/15} 120n {7*vdd/15} 130n {8*vdd/15} 140n {9*vdd/15}
++ 150n {10*vdd/15} 160n {11*vdd/15} 170n {12*vdd/15} 180n {13*vdd/15} 190n {14*vdd/15} 200n {vdd})
 Rvdd vdd_src vdd 1
 Vdig vdig_src 0 pwl(0 0 50n 0 200n {vdd_dig})
 Rdig vdig_src vdd_dig 1
 Vref vref_src 0 pwl(0 0 50n 0 200n {vref})
 Rref vref_src vref 50
-Ibias ibias 0 0.5u
+
+* draw IBIAS out of the ibias pin into vss
+Ibias ibias 0 pwl(0 0 50n 0 200n 0.5u)
 
 * clock falls at every multiple of 500 ns
 Vclk clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
@@ -28,11 +34,11 @@ Rrst rst_src rst_n 1k
 
 * codes 647 0 428 427 324 323 212 211 555 100 at their centres, each moved during the
 * previous conversion's cycle 1
-Vinp vinp_src 0 pwl(0 0.999228 6050n 0.999228 6150n 0.000772 11050n 0.000772 11150n 0.661265
+Vinp vinp_src 0 pwl(0 0 50n 0 200n 0.999228 6050n 0.999228 6150n 0.000772 11050n 0.000772 11150n 0.661265
 + 16050n 0.661265 16150n 0.659722 21050n 0.659722 21150n 0.500772 26050n 0.500772 26150n 0.499228
 + 31050n 0.499228 31150n 0.327932 36050n 0.327932 36150n 0.326389 41050n 0.326389 41150n 0.857253
 + 46050n 0.857253 46150n 0.155093)
-Vinn vinn_src 0 pwl(0 0.000772 6050n 0.000772 6150n 0.999228 11050n 0.999228 11150n 0.338735
+Vinn vinn_src 0 pwl(0 0 50n 0 200n 0.000772 6050n 0.000772 6150n 0.999228 11050n 0.999228 11150n 0.338735
 + 16050n 0.338735 16150n 0.340278 21050n 0.340278 21150n 0.499228 26050n 0.499228 26150n 0.500772
 + 31050n 0.500772 31150n 0.672068 36050n 0.672068 36150n 0.673611 41050n 0.673611 41150n 0.142747
 + 46050n 0.142747 46150n 0.844907)
@@ -53,7 +59,9 @@ Xseq clk rst_n d1 d2 db samp en_t en_b en_p
 + bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bt15
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd_dig 0 seq_bridge
 
-.tran 10n 55800n
+* Cap the step at 50 ns. At 250 ns the slow corner stopped on 'timestep too small' at a
+* rising clock edge.
+.tran 10n 55800n 0 50n
 .save i(Vvdd) i(Vref) v(vdd_src) v(vref_src) v(vdd_dig) v(valid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .control

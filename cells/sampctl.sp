@@ -21,7 +21,7 @@ XCT tboost tbase cap_cmim w=10u l=10u                   ; 152 fF, about ten time
 XMTCH tboost ts vdd tboost sg13_lv_pmos w=0.3u l=0.13u  ; recharges while the switches are off
 XMTBA tbase tslb vss vss sg13_lv_nmos w=0.3u l=0.13u    ; discharges the base plate
 XMTGC ts vdd tcasc vss sg13_lv_nmos w=0.6u l=0.13u      ; cascode keeps the pulldown below vdd
-XMTGD tcasc tslb vss vss sg13_lv_nmos w=0.6u l=0.13u    ; opens the top plates fast
+XMTGD tcasc tslb tneg vss sg13_lv_nmos w=0.6u l=0.13u   ; opens the top plates fast, to the kicked rail
 XMTSW ts tpass tboost tboost sg13_lv_pmos w=0.6u l=0.13u   ; boost plate onto the gate
 XMTIN tbase ts vx vss sg13_lv_nmos w=0.3u l=0.13u       ; base plate follows vx
 XMTPU tpass tsl vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; holds the pass gate high
@@ -31,6 +31,24 @@ CWtbase tbase vss 1f                                    ; wire estimate
 CWtcasc tcasc vss 0.5f                                  ; wire estimate
 CWtpass tpass vss 0.5f                                  ; wire estimate
 CWts ts vss 2f                                          ; wire estimate, runs to four halves
+
+* pull the open gates below the top plates
+* A top plate falls to -0.14 V in the first step, and a gate at vss then leaves its switch in weak
+* inversion (8 nA at fast). Hold the pulldown's rail at vss until trk falls, then kick it down.
+* The hold device's gate is driven from the rail, so it stays off while the rail is below ground.
+XMHP hold trkn vdd vdd sg13_lv_pmos w=0.15u l=0.5u       ; long to cut its leakage into the rail
+XMHN hold trkn tneg vss sg13_lv_nmos w=0.15u l=0.13u     ; low level follows the rail
+XMTR tneg hold vss vss sg13_lv_nmos w=0.6u l=0.13u       ; in series with XMTGD, same width
+XMKA kickb trk vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMKB kickb trk vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
+XMKC kick kickb vdd vdd sg13_lv_pmos w=0.15u l=0.5u       ; two stages after trk, so the hold is off first, and a slow edge
+XMKD kick kickb vss vss sg13_lv_nmos w=0.15u l=0.5u      ; slow edge, so the kick comes after the gate buses settle
+XCK tneg kick cap_cmim w=3.1u l=3.1u                     ; 15 fF against the 80 fF below it, a 0.2 V kick at fast
+XCR tneg vss cap_cmim w=6.2u l=6.2u                      ; 59 fF, so the boost switch's 3 nA leakage drifts the rail 30 mV a cycle
+CWhold hold vss 0.5f                                     ; wire estimate
+CWkickb kickb vss 0.5f                                   ; wire estimate
+CWkick kick vss 0.5f                                     ; wire estimate
+CWtneg tneg vss 0.5f                                     ; wire estimate
 
 * connect the top plates to vx
 * Each switch is a stack of two, because a top plate swings to -0.14 V in the first step and a

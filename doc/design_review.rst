@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` and runs in CI.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,38 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The level of samp in reset was undefined. A sequencer that resets into cycle 0 keeps samp high, so the boost capacitor is never charged, and a first input near full scale at slow is not tracked.
      - The sequencer holds samp low and every comparator enable low in reset, and cycle 0 starts at the first falling edge after release. The staircase starts at code 647 (vinp = 0.999 V).
      - ``seq_tb`` reset test (``reset_unknowns``, ``reset_wrong_bits``); ``conv_stair`` at slow judges code 647 first; ``bootsw_ron`` at slow.
+   * - F1
+     - major
+     - At fast, DAC A's N top plate sits at -0.14 V through cycle 1 and the off top-plate switch leaks into it, so code 0 read 2 without mismatch and mismatch sample 1 reached 4 LSB, the conversion_corners limit.
+     - A minimum-width stack was measured first and is no fix, because the leakage did not scale with width (8.2 nA for 2 x 0.6 um, 7.0 nA for 2 x 0.15 um at fast). The open switches now take their gate from a rail that is kicked to about -0.18 V once trk falls, below the lowest top-plate level, and held at vss while they are closed. sampctl_leak read 0.91 LSB for the first cut's sampctl at fast and 0.033 LSB now.
+     - ``sampctl_leak``, row ``review_top_leakage`` (0.25 LSB, every corner); ``conv_stair`` at fast, rows ``conversion_typical`` and ``conversion_corners``; ``sampctl_edges`` keeps the order rows.
+   * - F2
+     - major
+     - bpre's 121 kohm rsil loads settle with a time constant near 50 ns, so 1.5 % of the previous input remained at the clock edge. bpre_memory read 0.129 LSB after an 8-LSB opposite step at typical, against 0.1 LSB.
+     - The loads are 77 kohm (40 straight segments in series, as drawn) with the tail doubled to 10 uA, so the gain stays above 5 and the time constant, which grows with the square of the resistance, falls to about 40 %. The extracted bpre reads 0.0045 to 0.0050 LSB. bcmp_delay now prints the gain of a settled stage (6.2 at slow).
+     - ``bpre_memory``, row ``review_preamp_memory`` (0.1 LSB, every corner, extracted bpre with blatch clocked as its load); ``bcmp_noise``, row ``binary_noise``.
+   * - F3
+     - major
+     - One staircase took 16.3 min at typical (gear at chgtol=1e-16, 64,600 time points) against 6.5 min at the default chgtol, and ``.tran 10n`` alone forced 5,580 points, so CI would pass its 30-minute aim once the agree staircases are added.
+     - The chgtol was a blanket for stops at fast edges. The staircase now runs gear at the default chgtol with KLU, breaks the supply ramp every 10 ns (long steps across it stopped the run) and caps the step at 50 ns instead of 10 ns. trtol stays at 1, because 7 ran a third faster but moved codes by up to 6 LSB. One staircase takes about 6 to 6.6 min of one core at each corner.
+     - The staircase CPU time of each corner and the CI wall time, recorded in the README.
+   * - F4
+     - minor
+     - conv_stair's operating point converged only by the transient fallback, and IBIAS was drawn while VDD was 0, which forward-biased the ibias pin to -0.4 V.
+     - IBIAS, the inputs and the supplies ramp together from 50 ns to 200 ns, so the run starts from the all-zero operating point, which converges directly.
+     - ``conv_stair``; no run of the staircase shows gmin stepping or the transient fallback.
+   * - F5
+     - minor
+     - benches/seq_smoke.sp ran nowhere.
+     - Removed. conv_stair exercises the same bridge from reset at every corner, and the smoke deck's last results stay in the co-simulation note.
+     - ``conv_stair``.
+   * - F6
+     - blocker
+     - bcmp_noise and tcmp_noise read the pair's current, gm, Vdsat and the latch NMOS threshold by device name, and extraction renumbers devices, so binary_noise would stop on an ngspice error once the comparators were drawn.
+     - Both benches read these from replica devices in the bench whose terminals follow the cell's own nets through controlled sources, and bpre's current from its own supply source. On the schematic bcmp_noise gave the same figure as before to five digits (0.32111 mV at fast), and both benches ran on the extracted netlists at every corner.
+     - ``bcmp_noise``, row ``binary_noise``, and ``tcmp_noise``, row ``review_tcmp_noise``, on the extracted netlists.
+   * - F7
+     - minor
+     - ternary_offset's locked description said schematic, while a drawn tcmp makes tcmp_offset simulate the extracted netlist.
+     - The lock was copied again, and the README gives the extracted netlist as the figure's source.
+     - ``tcmp_offset``, row ``ternary_offset`` (30 samples at each corner, extracted tcmp).

@@ -26,17 +26,18 @@ def latch(name, sizes, caps, gaps):
     block = Block(canvas)
 
     # Channels and rows, bottom up
-    # A net of one half shares its track with its mirror net of the other half. Inp and inn,
-    # on and op and outp and outn cross the axis over the input pair and the cross-coupled
-    # gates, so the gate channel gives each its own track and reads the same from either end
-    # with the halves swapped, ckb at both ends. Sn and sp cross over the input pair and swap
-    # tracks at the axis (sn~ and sp~ are their right and left parts). Empty tracks keep the
-    # latch nodes off their neighbours, and the supplies run in Metal1 rails beyond the pads.
+    # A net of one half shares its track with its mirror net of the other half. On and op and
+    # outp and outn cross the axis over the cross-coupled gates, so the gate channel gives each
+    # its own track and reads the same from either end with the halves swapped, ckb at both
+    # ends. Sn and sp, and inp and inn, cross over the input pair and swap tracks at the axis
+    # (a name with ~ is a net's part right of the axis). The input tracks sit next to the PMOS
+    # row, so no NMOS stub crosses them. Empty tracks keep the latch nodes off their
+    # neighbours, and the supplies run in Metal1 rails beyond the pads.
     cap_size = sizes["cap"]
     nsd_top = block.channel("nsd", cap_size + 1.15, [("sn", "sp"), None, ("on", "op"), None, ("outp", "outn")])
     nmos_edge = snap(nsd_top + 1.22 + sizes["ln_w"])
-    gate_top = block.channel("gate", nmos_edge + 0.8, ["ckb", None, "outp", "inn", None, "on", None, "op", None,
-                                                       "inp", "outn", None, "ckb~"])
+    gate_top = block.channel("gate", nmos_edge + 0.8, ["ckb", None, "outp", None, "on", None, "op", None, "outn",
+                                                       None, "ckb~", None, ("inn", "inp~"), ("inp", "inn~")])
     pmos_edge = snap(gate_top + 0.8)
     pmos_height = max(sizes["in_w"] / len(sizes["pattern"]), 0.6)
     block.channel("psd", pmos_edge + pmos_height + 1.22, [("sn", "sp"), ("sp~", "sn~"), None, "tail", None,
@@ -46,6 +47,7 @@ def latch(name, sizes, caps, gaps):
     pmos = Row(canvas, block, "pmos", pmos_edge, "down", "gate", "psd")
     pmos.defer("vdd", pmos_height)
     pmos.twist = {"sn": ("sn", "sn~"), "sp": ("sp~", "sp")}
+    pmos.gate_twist = {"inp": ("inp", "inp~"), "inn": ("inn", "inn~")}
     pmos.manual = {"ckb"}
     pmos.mos("Mci_p", "vdd", None, "ckb", 0.5, 0.13, ng=2, centred=True)
     clock_p, clock_pad_p = pmos.gate_point, pmos.pads[1]
@@ -123,6 +125,21 @@ def latch(name, sizes, caps, gaps):
     canvas.square("Via3", TWIST, low, VIA)
     canvas.wire("Metal4", -TWIST, high, TWIST, high, cap=0.145)
     canvas.wire("Metal4", TWIST, low, TWIST, high, cap=0.145)
+
+    # Swap inp and inn between the input tracks at the axis, inp in Metal3 and inn in Metal5
+    # Metal2 and Metal4 are taken on the axis by clk and ckb.
+    low, high = block.y("gate", "inn"), block.y("gate", "inp")
+    for net in ("inp", "inp~"):
+        block.reach("gate", net, 0.0)
+    canvas.wire("Metal3", 0.0, low, 0.0, high, cap=0.1)
+    block.reach("gate", "inn", -TWIST)
+    block.reach("gate", "inn~", TWIST)
+    canvas.via(-TWIST, low, "Metal3", "Metal5", bare=("Metal3",))
+    canvas.via(TWIST, high, "Metal3", "Metal5", bare=("Metal3",))
+    middle = snap((low + high) / 2)
+    canvas.wire("Metal5", -TWIST, low, -TWIST, middle, cap=0.1)
+    canvas.wire("Metal5", -TWIST, middle, TWIST, middle, cap=0.1)
+    canvas.wire("Metal5", TWIST, middle, TWIST, high, cap=0.1)
 
     # integration capacitors under the rows, mirrored like the devices
     plates = []

@@ -130,6 +130,7 @@ class Row:
         self.rail = None
         self.pending = None
         self.twist = {}
+        self.gate_twist = {}
         self.manual = set()
 
     # Hold diffusion pads back for connect(), which bridges neighbours and ties supplies to a
@@ -205,6 +206,7 @@ class Row:
                 self.block.stub(pads[0][0], pads[0][1], self.block.pick(self.diffusion_channel, dummy), dummy)
         else:
             if gate is not None:
+                gate = self.gate_twist.get(gate, (gate, gate))[0 if gate_x < 0 else 1]
                 self.block.stub(gate_x, gate_y, self.block.pick(self.gate_channel, gate), gate)
             for index, (pad_x, pad_y) in enumerate(pads):
                 net = right if index % 2 else left

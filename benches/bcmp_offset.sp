@@ -1,0 +1,86 @@
+bcmp input offset by trim search
+
+.param vdiff=0 vcm=0.5
+
+* supplies, cmpgate on its own source
+Vdd vdd 0 {vdd}
+Vddg vddg 0 {vdd}
+Vss vss 0 0
+Ibias ibias vss 0.5u
+
+* core clock pin, first decision at the rising edge at 750 ns
+Vclk clk_src 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
+Rclk clk_src clk 200
+
+* enables from the sequencer, on from the falling edge at 500 ns (cycle 5)
+Ven_t en_t_src 0 0
+Ven_b en_b_src 0 PWL(0 0 505n 0 505.2n {vdd_dig})
+Ven_p en_p_src 0 PWL(0 0 505n 0 505.2n {vdd_dig})
+Ren_t en_t_src en_t 500
+Ren_b en_b_src en_b 500
+Ren_p en_p_src en_p 500
+
+* top plates through the DAC's source impedance
+Vinp inp_src 0 {vcm+vdiff/2}
+Vinn inn_src 0 {vcm-vdiff/2}
+Rinp inp_src inp 20k
+Rinn inn_src inn 20k
+Cdacp inp vss 1.46p
+Cdacn inn vss 1.46p
+
+Xgate clk en_t en_b en_p clk_t clk_b pre_en vddg vss cmpgate
+Xpre inp inn prep pren pre_en ibias vdd vss bpre
+Xlatch prep pren clk_b outp outn vdd vss blatch
+
+* sequencer cell inputs as load
+Cloadp outp vss 3f
+Cloadn outn vss 3f
+
+.ic v(inp)={vcm+vdiff/2} v(inn)={vcm-vdiff/2}
+
+.control
+set num_threads=1
+save outp outn
+
+* check that the bracket ends decide opposite ways
+alterparam vdiff = -0.02
+reset
+tran 0.2n 800n 0 0.05n uic
+meas tran dec_lo find v(outp) at=790n
+set dec_lo = "$&dec_lo"
+alterparam vdiff = 0.02
+reset
+tran 0.2n 800n 0 0.05n uic
+meas tran dec_hi find v(outp) at=790n
+let ends_ok = (dec_hi gt 0.6) * ($dec_lo lt 0.6)
+if ends_ok = 0
+  echo "bcmp_offset: threshold outside +-20 mV"
+  print missing_offset_vector
+end
+
+* bisect to 0.02 mV in 10 steps
+set lo = -0.02
+set hi = 0.02
+let step = 0
+set step = 0
+while $step < 10
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alterparam vdiff = $mid
+  reset
+  tran 0.2n 800n 0 0.05n uic
+  meas tran dec find v(outp) at=790n
+  if dec > 0.6
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  echo "step $step: vdiff $mid V, outp $&dec V"
+  let step = $step + 1
+  set step = "$&step"
+end
+
+let offset = ($lo + $hi)/2*1e3
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -50,3 +50,50 @@ All four comparator leaves pass DRC and LVS in that run, and `make kit-rules` pa
 tcmp_noise at slow gives no value. The bench ends the integration window when op reaches the NMOS threshold or the pair leaves saturation, within a 40 ns transient. With balanced inputs the new layout lets on win at slow, so op falls back and the window does not end before the transient does. In a scratch copy of the slow deck, inp 2 mV above inn gave a 17.9 ns window and 0.25 mV, and inp 2 mV below inn failed the same way. The first cut's offset happened to let op win. The bench needs to take the higher of on and op.
 
 tcmp's wiring is still above the 25 fF aim and tcmp_energy above the 110 fJ aim. In the same kind of layer-removal extraction, the 45.2 fF split into about 15 fF of Metal3 tracks, 10 fF of Metal2 stubs, 5 fF of Metal4, 4.5 fF around the MIM capacitors (the kit's cmim has about 0.55 fF of its own from the top plate) and 11 fF in Metal1, poly and contacts. Most of the Metal3 sits on the crossing pairs of the gate channel, which span the PMOS row because the NOR gates of the output latch sit at its ends beyond the input pair.
+
+## Input tracks of the latches
+
+### Failure
+
+With every comparator leaf extracted, bcmp_offset without mismatch read +1.54 mV at fast and +0.96 mV at typical, against -0.02 mV on the schematics. With only bpre extracted it read -0.33 mV at fast, and with only blatch extracted +1.74 mV. Half an LSB of converter offset is 1.5 mV at bpre's input, so the staircase codes moved by one at fast.
+
+### Cause
+
+The gate channel gave inp and inn one track each across both halves, inn low beside outp and inp high beside outn. Its order reads the same from either end with the halves swapped, but the two ends are not alike, because the NMOS stubs reach it from below and the PMOS stubs from above. The NMOS row is narrower than the PMOS row, so its stubs of on and op rise under the input pair and cross inn's track, while the PMOS stubs of on and op come down beyond the input pair, clear of inp's track. The extracted blatch coupled inn to on by 1.17 fF and to op by 0.89 fF, but inp to op by 0.74 fF and to on by 0.007 fF. Each input also coupled about 2.5 fF to the SR output on its neighbouring track. Bpre's 77 kohm loads can't hold the latch inputs while on, op and the outputs move, so the unequal coupling shifted the decision.
+
+### Fix
+
+The input tracks are now the two tracks of the gate channel next to the PMOS row, and inp and inn swap tracks at the axis, like sn and sp. Inp steps between them in Metal3 on the axis and inn hops over it in Metal5 between x = -0.6 um and 0.6 um, because clk and ckb take Metal2 and Metal4 there. Each input runs on the upper track in one half and on the lower track in the other, so the two are mirror images. No NMOS stub crosses them, and every PMOS stub that does (the tail gates) crosses both. The rest of the channel keeps its order, with ckb~ one empty track below the inputs. In layout/rows.py a row's `gate_twist` picks the track part of a gate net by the side of the axis.
+
+The coupling of the inputs in fF on the extracted netlists, inp first and inn second, before (`signoff run signoff/comparators.toml --only drc,lvs,pex -v --out build/h5_base`) and after (the same command with `--out build/h5_signoff`):
+
+| cell | layout | on | op | outp | outn | sn | sp | clk | ckb |
+|---|---|---|---|---|---|---|---|---|---|
+| blatch | before | 0.007 / 1.165 | 0.743 / 0.885 | 0.003 / 2.426 | 2.631 / 0.131 | 0.057 / 0.039 | 0.034 / 0.066 | 0.044 / 0.121 | 0.102 / 0.110 |
+| blatch | after | 0.014 / 0.022 | 0.022 / 0.017 | 0.000 / 0.003 | 0.089 / 0.090 | 0.158 / 0.069 | 0.039 / 0.194 | 0.029 / 0.009 | 0.345 / 0.404 |
+| tcmp | before | 0.006 / 0.988 | 0.684 / 0.616 | 0.001 / 2.229 | 2.411 / 0.112 | 0.070 / 0.046 | 0.038 / 0.072 | 0.040 / 0.082 | 0.072 / 0.073 |
+| tcmp | after | 0.009 / 0.021 | 0.020 / 0.011 | 0.002 / 0.002 | 0.078 / 0.080 | 0.162 / 0.069 | 0.039 / 0.197 | 0.029 / 0.009 | 0.336 / 0.394 |
+
+The figures below come from `signoff sim signoff/whirladc.toml BENCH --corner CORNER` with the `--out` folder given. The bcmp_offset figures at typical and fast before the change were taken with the same command before this work and were not rerun here.
+
+| figure | corner | before | after | run |
+|---|---|---|---|---|
+| blatch wiring | | 46.6 fF | 43.8 fF | build/h5_base, build/h5_signoff |
+| blatch area | | 467 um2 | 478 um2 | same |
+| tcmp wiring | | 45.2 fF | 43.0 fF | same |
+| tcmp area | | 502 um2 | 512 um2 | same |
+| bcmp_offset, no mismatch | typical | +0.96 mV | -0.14 mV | `--samples 0`, build/h5_bo_typ_t1 |
+| bcmp_offset, no mismatch | fast | +1.54 mV | -0.33 mV | `--samples 0`, build/h5_bo_fast |
+| bcmp_offset, no mismatch | slow | +0.57 mV | -0.10 mV | `--samples 0`, build/h5_bo_slow_before, build/h5_bo_slow |
+| tcmp_offset, no mismatch | typical | +0.20 mV | -0.20 mV | `--samples 0`, build/h5_to |
+| tcmp_energy | typical | 114.8 fJ | 115.4 fJ | build/h5_te_typ |
+| tcmp_noise | fast | 0.517 mV | 0.516 mV | build/h5_tn_fast |
+| bcmp_noise, 85 C | fast | 0.269 mV | 0.269 mV | build/h5_bn_fast |
+| bcmp_delay | slow | 3.9 ns | 3.5 ns | build/h5_bd_slow |
+| bpre_memory | typical | 0.005 LSB | 0.005 LSB | build/h5_bm_typ |
+
+All four comparator leaves pass DRC and LVS in build/h5_signoff, cmpgate and bpre are drawn exactly as before, and `make kit-rules` passes. The offsets are quantised to the bench's bisection step (0.04 to 0.08 mV near the threshold).
+
+### Open
+
+At fast the offset of -0.33 mV is just outside the ±0.3 mV aim. It equals the offset with only bpre extracted, so what remains comes from bpre's own layout, which this change leaves alone. The inputs now couple about 0.35 fF to ckb, three times as much as before, because the tail stubs cross the input tracks. The coupling is common to both inputs within 0.06 fF. The tcmp_offset sigma with 30 samples was not rerun on this layout.
