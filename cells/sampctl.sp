@@ -43,8 +43,8 @@ XMKA kickb trk vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
 XMKB kickb trk vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 XMKC kick kickb vdd vdd sg13_lv_pmos w=0.15u l=0.5u       ; two stages after trk, so the hold is off first, and a slow edge
 XMKD kick kickb vss vss sg13_lv_nmos w=0.15u l=0.5u      ; slow edge, so the kick comes after the gate buses settle
-XCK tneg kick cap_cmim w=3.1u l=3.1u                     ; 15 fF against the 80 fF below it, a 0.2 V kick at fast
-XCR tneg vss cap_cmim w=6.2u l=6.2u                      ; 59 fF, so the boost switch's 3 nA leakage drifts the rail 30 mV a cycle
+XCK tneg kick cap_cmim w=5.2u l=5.2u                     ; 41 fF against the 260 fF below it, a 0.18 V kick at fast
+XCR tneg vss cap_cmim w=12.4u l=12.4u                    ; 236 fF, so the boost switch's 3 nA leakage drifts the rail 7 mV a cycle
 CWhold hold vss 0.5f                                     ; wire estimate
 CWkickb kickb vss 0.5f                                   ; wire estimate
 CWkick kick vss 0.5f                                     ; wire estimate

@@ -115,7 +115,9 @@ def run_crossing(config, name, jobs):
     print(f"crossings: {name}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # A missed or unmeasured row exits 1 and is read from the row lines; anything else stops.
+    if result.returncode not in (0, 1) or "row " not in result.stdout:
         print(result.stdout + result.stderr)
         sys.exit(f"crossings: signoff sim stopped at {name} (exit {result.returncode})")
     return " ".join(command), result.stdout
