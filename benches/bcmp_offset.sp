@@ -42,6 +42,9 @@ Cloadn outn vss 3f
 set num_threads=1
 save outp outn
 
+* Cap the step at 50 ps. With no cap the latch's regeneration was taken in a few coarse steps
+* and the schematic at fast decided against a 20 mV input.
+
 * check that the bracket ends decide opposite ways
 alterparam vdiff = -0.02
 reset
@@ -81,6 +84,8 @@ while $step < 10
 end
 
 let offset = ($lo + $hi)/2*1e3
+let offset_abs = abs(offset)
 echo "offset_mv = $&offset"
+echo "offset_abs_mv = $&offset_abs"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - F3
      - major
      - One staircase took 16.3 min at typical (gear at chgtol=1e-16, 64,600 time points) against 6.5 min at the default chgtol, and ``.tran 10n`` alone forced 5,580 points, so CI would pass its 30-minute aim once the agree staircases are added.
-     - The chgtol was a blanket for stops at fast edges. The staircase now runs gear at the default chgtol with KLU, breaks the supply ramp every 10 ns (long steps across it stopped the run) and caps the step at 50 ns instead of 10 ns. trtol stays at 1, because 7 ran a third faster but moved codes by up to 6 LSB. One staircase takes about 6 to 6.6 min of one core at each corner.
+     - The chgtol was a blanket for stops at fast edges. The staircase now runs gear at the default chgtol with KLU, breaks the supply ramp every 10 ns (long steps across it stopped the run) and caps the step at 50 ns instead of 10 ns. trtol stays at 1, because 7 ran a third faster but moved codes by up to 6 LSB. This took one staircase from 20.3 min to 6.4 min of one core on the first drawn comparators. On the final cells the slowest staircase (fast, mismatch sample 2) takes 8.8 min of one core alone, above the 8 minutes, and three further attempts are recorded in the staircase note. The row stays open in ``signoff/pending``.
      - The staircase CPU time of each corner and the CI wall time, recorded in the README.
    * - F4
      - minor
@@ -92,3 +92,18 @@ The plan was reviewed before design work by working concrete cases through it, a
      - ternary_offset's locked description said schematic, while a drawn tcmp makes tcmp_offset simulate the extracted netlist.
      - The lock was copied again, and the README gives the extracted netlist as the figure's source.
      - ``tcmp_offset``, row ``ternary_offset`` (30 samples at each corner, extracted tcmp).
+   * - C1
+     - major
+     - The first drawn blatch coupled its input inn about 2 fF to the latch nodes on and op and 2.4 fF to outp, while inp coupled 0.74 fF to op only. bpre drives the latch through 77 kohm, so the inputs move while the latch regenerates. bcmp_offset without mismatch read +1.54 mV at fast and +0.96 mV at typical, about 0.5 LSB, and the staircase read codes 427 and 211 one high at typical and most codes one high at fast.
+     - The input tracks sit next to the PMOS row, clear of every NMOS stub, and swap at the axis so each input is the mirror of the other. bcmp_offset reads -0.14, -0.10 and -0.33 mV at typical, slow and fast, and the staircase reads every code exactly at each corner without mismatch.
+     - ``bcmp_offset``, row ``review_bcmp_offset`` (0.5 mV, every corner, extracted); ``conv_stair``, rows ``conversion_typical`` and ``conversion_corners``.
+   * - C2
+     - major
+     - With the first form of the kicked gate rail, the rail floated up to +0.105 V through the ten reset cycles, because samp stays low in reset and nothing held it. The open top-plate switches then charged their top plates from VX, and vxgen_settle read 10.2 mV at fast against 10 mV.
+     - The rail's reservoir is 236 fF with a 41 fF kick, so it drifts about 7 mV a cycle. vxgen_settle reads 5.3 mV at fast.
+     - ``vxgen_settle``, row ``vx_settling``; ``sampctl_leak``, row ``review_top_leakage``.
+   * - C3
+     - minor
+     - While the top-plate switches are open, the kicked rail puts up to 1.5 V (vdd plus 0.18 V at fast) across XMTGC, XMTSW, XMTCH and the hold inverter, above the 1.32 V top of the supply range.
+     - None yet. No bench checks device voltages, and this stress is open in ``signoff/pending``.
+     - Open (``sampctl_overvoltage`` in ``signoff/pending``).

@@ -120,7 +120,7 @@ def run_crossing(config, name, jobs):
     if result.returncode not in (0, 1) or "row " not in result.stdout:
         print(result.stdout + result.stderr)
         sys.exit(f"crossings: signoff sim stopped at {name} (exit {result.returncode})")
-    return " ".join(command), result.stdout
+    return result.stdout
 
 
 def parse_rows(text, name):
@@ -141,32 +141,50 @@ def parse_rows(text, name):
 
 
 def main():
-    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    # Take the jobs for signoff sim, or --table to rewrite the table from the last run's logs
+    table_only = "--table" in sys.argv[1:]
+    numbers = [arg for arg in sys.argv[1:] if arg.isdigit()]
+    jobs = int(numbers[0]) if numbers else 4
     config, rows = write_config()
+
     results = []
-    for name, *_ in CROSSINGS:
-        command, text = run_crossing(config, name, jobs)
+    commands = []
+    for name, process, vdd, temp, passives in CROSSINGS:
+        if table_only:
+            log = OUT / f"{name}.log"
+            if not log.exists():
+                sys.exit(f"crossings: no log of {name}; run without --table first")
+            text = log.read_text()
+        else:
+            text = run_crossing(config, name, jobs)
+        commands.append((name, process, vdd, temp, passives))
         found = parse_rows(text, name)
         for row in rows:
             bench = row["figure"].split(".")[0]
             if row["name"] not in found:
                 sys.exit(f"crossings: row {row['name']} not printed at {name}")
-            results.append((BENCHES[bench], name, row["name"], *found[row["name"]], command))
+            results.append((BENCHES[bench], name, row["name"], *found[row["name"]]))
 
-    # write the table
+    # write the tables
     lines = ["# Crossings", "",
              "Each block's shortest bench was run once at the crossings of the supply, temperature and",
              "process ranges, and at MOS corners against the opposite passives, without mismatch. The",
-             "table is written by tools/crossings.py (`make crossings`), from the rows that signoff",
-             "printed, and CI does not run it.", "",
-             "| block | crossing | row | figure | limit | status | command |",
-             "|---|---|---|---|---|---|---|"]
-    for block, name, row, status, value, unit, limit, command in results:
-        lines.append(f"| {block} | {name} | {row} | {value} {unit} | {limit} | {status} | `{command}` |")
+             "tables are written by tools/crossings.py (`make crossings`) from the rows that signoff",
+             "printed. CI does not run them. The benches are " + ", ".join(BENCHES) + ".", "",
+             "| crossing | MOS | vdd | temperature | res, cap | command |",
+             "|---|---|---|---|---|---|"]
+    for name, process, vdd, temp, passives in commands:
+        full = (f"signoff sim {config.relative_to(ROOT)} {' '.join(BENCHES)} --corner {name} "
+                f"--out build/crossings/{name}")
+        lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives} | `{full}` |")
+    lines += ["", "| block | crossing | row | figure | limit | status |", "|---|---|---|---|---|---|"]
+    for block, name, row, status, value, unit, limit in results:
+        lines.append(f"| {block} | {name} | {row} | {value} {unit} | {limit} | {status} |")
     TABLE.write_text("\n".join(lines) + "\n")
+
     missed = [result for result in results if not result[3].startswith("met")]
     print(f"crossings: {len(results)} rows, {len(missed)} not met; table in {TABLE.relative_to(ROOT)}")
-    for block, name, row, status, value, unit, limit, _ in missed:
+    for block, name, row, status, value, unit, limit in missed:
         print(f"crossings: {row} at {name}: {status}, {value} {unit} ({limit})")
     return 1 if missed else 0
 

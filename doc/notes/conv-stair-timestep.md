@@ -40,6 +40,18 @@ The figures below are CPU time (user and system) of one staircase run, with thre
 
 Every run that finished took under 7 minutes of one core, within the review's 8 minutes, but none met the aim of 5 minutes.
 
-## Still open
+## Final state
 
-Slow mismatch sample 2 stopped at 21.0039 us, 3.9 ns after samp fell. At the last accepted point tsd had fallen from 1.05 V to 0.69 V in one 0.7 ns step, while trk and the kick of the gate rail had not yet moved. The next step, in which trk falls, the four gate buses discharge and the rail is kicked, failed at every size. The stop repeats on that deck with other nodes saved. A run at trtol=3 stopped in the same place (6.0034 us, typical). The step cap of 50 ns carried every other run through, but since the stops are chaotic it is no proof that they are gone.
+Slow mismatch sample 2 stopped at 21.0039 us, 3.9 ns after samp fell, where trk falls, the four gate buses discharge and the gate rail is kicked in the same few hundred picoseconds. Once the kick inverter was given 0.5 um channels, so that the kick follows over a few nanoseconds, the same sample ran through (note Kicked gate rail of the top-plate switches).
+
+The latches were then redrawn and the rail's reservoir enlarged, and the run time grew. The seven staircases of one sign-off run, rerun from their run folders with seven at a time on the 8-core machine, took 485 to 521 s of CPU time each. Fast mismatch sample 2, the slowest, took 526 s (8.8 min) of CPU time when it ran alone. That is above the review's 8 minutes, and the three further attempts below did not close it. Each was timed on that deck with up to eight runs sharing the machine, against 593 s for the deck as it stands in the same conditions.
+
+| attempt | CPU time | codes |
+|---|---|---|
+| step cap 100 ns | 517 s | the run lost valid after the sixth conversion (max_err_lsb 1555) |
+| step cap 250 ns | 607 s | exact |
+| reltol 2e-3 | 514 s | exact there, but typical mismatch sample 2 lost valid after its sixth conversion |
+| trap in place of gear | 517 s | exact, not adopted, because trap stopped the first cut's runs in the supply ramp |
+| kick inverter at 0.13 um channels | 591 s | exact |
+
+The staircase therefore stays at gear, reltol 1e-3 and a 50 ns step cap, and its run time is listed in signoff/pending.
