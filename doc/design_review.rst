@@ -60,7 +60,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - F1
      - major
      - At fast, DAC A's N top plate sits at -0.14 V through cycle 1 and the off top-plate switch leaks into it, so code 0 read 2 without mismatch and mismatch sample 1 reached 4 LSB, the conversion_corners limit.
-     - A minimum-width stack was measured first and is no fix, because the leakage did not scale with width (8.2 nA for 2 x 0.6 um, 7.0 nA for 2 x 0.15 um at fast). The open switches now take their gate from a rail that is kicked to about -0.18 V once trk falls, below the lowest top-plate level, and held at vss while they are closed. sampctl_leak read 0.91 LSB for the first cut's sampctl at fast and 0.033 LSB now.
+     - A minimum-width stack was measured first and is no fix, because the leakage did not scale with width (8.2 nA for 2 x 0.6 um, 7.0 nA for 2 x 0.15 um at fast). The open switches now take their gate from a rail that is kicked to about -0.18 V once trk falls, below the lowest top-plate level, and held at vss while they are closed. sampctl_leak read 0.91 LSB for the first cut's sampctl at fast and 0.031 LSB now. The rail puts up to 1.5 V across some devices while the switches are open (C3).
      - ``sampctl_leak``, row ``review_top_leakage`` (0.25 LSB, every corner); ``conv_stair`` at fast, rows ``conversion_typical`` and ``conversion_corners``; ``sampctl_edges`` keeps the order rows.
    * - F2
      - major

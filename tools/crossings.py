@@ -148,8 +148,7 @@ def main():
     config, rows = write_config()
 
     results = []
-    commands = []
-    for name, process, vdd, temp, passives in CROSSINGS:
+    for name, *_ in CROSSINGS:
         if table_only:
             log = OUT / f"{name}.log"
             if not log.exists():
@@ -157,7 +156,6 @@ def main():
             text = log.read_text()
         else:
             text = run_crossing(config, name, jobs)
-        commands.append((name, process, vdd, temp, passives))
         found = parse_rows(text, name)
         for row in rows:
             bench = row["figure"].split(".")[0]
@@ -173,7 +171,7 @@ def main():
              "printed. CI does not run them. The benches are " + ", ".join(BENCHES) + ".", "",
              "| crossing | MOS | vdd | temperature | res, cap | command |",
              "|---|---|---|---|---|---|"]
-    for name, process, vdd, temp, passives in commands:
+    for name, process, vdd, temp, passives in CROSSINGS:
         full = (f"signoff sim {config.relative_to(ROOT)} {' '.join(BENCHES)} --corner {name} "
                 f"--out build/crossings/{name}")
         lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives} | `{full}` |")

@@ -2,7 +2,7 @@
 
 whirladc is a 648-level, 200 kS/s hybrid radix-3/radix-2 SAR ADC on IHP SG13G2 for the housekeeping channel of a power-management chip, where it digitises rail voltages and sensed currents for under 12 uW. The input is differential, 2 V peak to peak around a 0.5 V common mode, and one LSB is 3.086 mV. A conversion takes ten cycles of a 2 MHz clock: one to sample, four ternary steps decided by two low-power comparators, and five binary steps decided by one low-noise comparator while the ternary pair is clock-gated off. The binary tail spans 32 levels where the ternary residue needs 8, so each ternary decision has 12 LSB of over-range, which the sequencer removes digitally.
 
-This is a first cut: every block exists on transistors and the whole converter converts at every corner, but nothing is drawn yet and the Python model is not built.
+Every block exists on transistors, and the three comparators and their clock gating (tcmp, bpre, blatch, cmpgate) are drawn and simulated from their extracted netlists. The whole converter converts at every corner. The Python model of the converter and the sequencer's routed flow are not built yet.
 
 ## Block diagram
 
@@ -26,53 +26,76 @@ This is a first cut: every block exists on transistors and the whole converter c
 | vxgen | cells/vxgen.sp | switched-capacitor halver of VREF with a reservoir |
 | dacdrv, dachold | cells/dacdrv.sp, cells/dachold.sp | sampled (tri-state) and held bottom-plate drivers from VREF and VSS |
 | ctlinv | cells/ctlinv.sp | complement of each control bit for the P halves |
-| tcmp | cells/tcmp.sp | StrongARM latch with SR latch (TCMP1, TCMP2) |
-| bpre, blatch | cells/bpre.sp, cells/blatch.sp | resistively loaded preamplifier and StrongARM latch (BCMP) |
-| cmpgate | cells/cmpgate.sp | glitch-free gating of the comparator clocks and the preamplifier enable |
+| tcmp | cells/tcmp.sp | StrongARM latch with SR latch (TCMP1, TCMP2), drawn |
+| bpre, blatch | cells/bpre.sp, cells/blatch.sp | resistively loaded preamplifier and StrongARM latch (BCMP), drawn |
+| cmpgate | cells/cmpgate.sp | glitch-free gating of the comparator clocks and the preamplifier enable, drawn |
 | whirladc_core | cells/whirladc_core.sp | the analog core |
 | sequencer | rtl/whirladc_seq.sv | search, code correction and comparator gating, on sg13g2_stdcell |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/whirladc.toml` of this commit, on the schematic netlists with junction areas and estimated wire loads (no block is drawn or extracted yet). The worst corner is given, and the full table of that run is in build/signoff/whirladc/spec/table.md after you run it.
+Every figure below comes from the sign-off runs inside one `bash .ci/run` of commit 2e079fb in a fresh clone, which ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The worst corner is given, and the full tables are in build/signoff/whirladc/spec/table.md and build/signoff/comparators/ after you run it.
+
+whirladc.toml ended SIGNOFF OPEN with nothing open but the rows in signoff/pending. comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault caught.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| power (conv_stair) | at most 12 uW | 5.23 uW | typical | schematic (comparators not yet extracted) |
-| power_stretch | at most 6 uW | 5.23 uW | typical | schematic |
-| binary_decision (bcmp_delay) | at most 50 ns | 1.98 ns | slow | schematic (comparators not yet extracted) |
-| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.44 mV | fast | schematic, mismatch |
-| binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.355 mV rms | fast | schematic (comparators not yet extracted) |
-| ternary_energy (tcmp_energy) | at most 150 fJ | 93.2 fJ | typical | schematic (comparators not yet extracted) |
-| conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | schematic, sequencer co-simulated |
-| conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 4 LSB | fast sample 1 | schematic, mismatch |
+| power (conv_stair) | at most 12 uW | 8.40 uW | typical | transistors, extracted comparators |
+| power_stretch | at most 6 uW | 8.40 uW (missed, stretch) | typical | transistors, extracted comparators |
+| binary_decision (bcmp_delay) | at most 50 ns | 3.55 ns | slow | extracted |
+| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.16 mV | fast | extracted tcmp, mismatch |
+| binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.269 mV rms | fast | extracted |
+| ternary_energy (tcmp_energy) | at most 150 fJ | 115.4 fJ | typical | extracted |
+| conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | transistors, sequencer co-simulated |
+| conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 1 LSB | typical sample 1 | transistors, mismatch |
 | sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
 | sndr, offset_tolerance, model_agreement | | not measured | | the model is not built |
 | sequencer_route, setup, hold | | not measured | | the flow script is not written |
 | review_dac_weights (R4) | at most 0.05 LSB | 0.005 LSB | slow | schematic netlist |
-| review_dac_match (R1) | at most 0.2 LSB | 0.035 LSB | fast | schematic |
-| review_ternary_settling (R3) | at most 0.3 LSB | 0.011 LSB | slow | schematic |
-| review_top_to_switch (R2) | at least 2 ns | 3.33 ns | fast | schematic |
-| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.559 mV rms | fast | schematic |
-| bootsw_ron | at most 500 ohm | 418 ohm | slow | schematic |
-| bootsw_thd | at most -70 dBc | -84.9 dBc | fast | schematic |
-| dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | schematic |
-| vx_settling | at most 10 mV | 2.2 mV | slow | schematic |
+| review_dac_match (R1) | at most 0.2 LSB | 0.093 LSB | fast | transistors |
+| review_ternary_settling (R3) | at most 0.3 LSB | 0.013 LSB | slow | transistors |
+| review_top_to_switch (R2) | at least 2 ns | 3.36 ns | fast | transistors |
+| review_top_leakage (F1) | at most 0.25 LSB | 0.031 LSB | fast | transistors |
+| review_preamp_memory (F2) | at most 0.1 LSB | 0.0052 LSB | fast | extracted |
+| review_bcmp_offset (C1, no mismatch) | at most 0.5 mV | 0.33 mV | fast | extracted |
+| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.516 mV rms | fast | extracted |
+| bootsw_ron | at most 500 ohm | 418 ohm | slow | transistors |
+| bootsw_thd | at most -70 dBc | -84.9 dBc | fast | transistors |
+| dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | transistors |
+| vx_settling | at most 10 mV | 5.28 mV | fast | transistors |
 
-The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical and slow (`signoff sim signoff/whirladc.toml conv_stair` at each corner). At fast it read 2 for code 0, because the top-plate switch leaks into a top plate that swings below ground in the first step (doc/notes/samp-topswitch-leakage.md).
+The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical in CI, and at slow and fast in `signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 0` of the same cells. Mismatch sample 2 read every code exactly at every corner. Mismatch sample 1 read some codes one low, five of the ten at typical and nine at fast (646 for 647 and 99 for 100 at both), and every code exactly at slow. That is the binary comparator's offset in that sample.
+
+The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run once outside CI). Of 120 rows, one was missed: tcmp's energy was 171 fJ at ff, 1.32 V, 85 C with the wcs passives, against the 150 fJ that the specification sets at typical. It is listed in signoff/pending.
+
+### Offset
+
+The converter's offset is set by the binary comparator, because the ternary comparators' offsets fall within the 12-LSB over-range and are removed by the sequencer. It is untrimmed. Without mismatch, bcmp_offset read a systematic input offset of -0.14 mV at typical, -0.10 mV at slow and -0.33 mV at fast, under 0.12 LSB. With mismatch the staircase shows the offset as codes read one low in sample 1 and none in sample 2. The spread of the binary comparator's offset over mismatch was not run.
+
+### Drawn comparators
+
+| cell | area | wiring capacitance | picture |
+|---|---|---|---|
+| tcmp | 512 um2 | 43 fF | doc/layout_tcmp.png |
+| blatch | 478 um2 | 44 fF | doc/layout_blatch.png |
+| cmpgate | 492 um2 | 93 fF | doc/layout_cmpgate.png |
+| bpre | 9574 um2 | 1524 fF | doc/layout_bpre.png |
+
+layout/comparators.py draws the cells with the kit's PCells. Input pairs are common-centroid with dummies, each latch is mirror-symmetric about its input pair, and each of bpre's two 77 kohm loads is 40 rsil segments interleaved with the other's. Most of bpre's wiring capacitance is the poly of its loads, which the extraction counts as wiring while the kit's rsil model also places it at the resistor ends, so the extracted bpre is slower than the real one. In the same CI run `make kit-rules` found every part of N+ within 20 um of a substrate tie in all four cells, and no wide line with a parallel run above the rule's length, so the wide-line spacing rules had nothing to measure.
 
 ### Staircase run time
 
-| run of conv_stair in that sign-off run | wall time | worst code error |
+The CI figures above ran seven staircases (typical without mismatch, and two mismatch samples at each corner). Their CPU time was measured by rerunning the seven decks of one sign-off run from their run folders under /usr/bin/time, seven at a time on the 8-core machine, and the slowest was also run alone.
+
+| conv_stair | first cut (gear, chgtol=1e-16, 10 ns step cap) | now (gear, default chgtol, KLU, 50 ns step cap) |
 |---|---|---|
-| typical, no mismatch | 23.2 min | 0 |
-| typical, samples 1 and 2 | 23.3 and 23.4 min | 2 and 1 |
-| slow, samples 1 and 2 | 23.0 and 22.5 min | 2 and 1 |
-| fast, samples 1 and 2 | 22.2 and 22.8 min | 4 and 3 |
+| typical | 15.0 min | 8.4 min |
+| typical, samples 1 and 2 | | 8.2 and 8.3 min |
+| slow, samples 1 and 2 | 15.4 min (without mismatch) | 8.1 and 8.2 min |
+| fast, samples 1 and 2 | 14.9 min (without mismatch) | 8.5 and 8.7 min |
+| fast, sample 2, alone | | 8.8 min |
 
-The seven runs shared the machine's 8 cores with the other benches, so each is more than one core's time alone. A typical run alone at the default chgtol took 8.8 minutes (`make stair` before the chgtol change).
-
-These are above the aim of 5 minutes of one core at slow. The time goes into about 850 MOS devices evaluated at every step and the tight charge tolerance that keeps the runs from stopping (doc/notes/conv-stair-timestep.md). This is listed in signoff/pending.
+The first cut's times were taken around `signoff sim` with three runs sharing the machine, on the first cut's comparators. The slowest staircase is above the 8 minutes of one core that the review set, and this is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md). In that CI run the checks of whirladc.toml took 993 s (16.5 min) of wall time on 8 cores, those of comparators.toml 46 s, and the whole of `bash .ci/run`, from the package check to the pending list, 1050 s (17.5 min).
 
 ## Quick start
 
@@ -82,11 +105,11 @@ Convert the staircase at typical and print the codes:
 
     make stair
 
-Run the tests (the unit tests, the co-simulation build, then `signoff run signoff/whirladc.toml`, whole):
+Run the tests (the unit tests, the co-simulation build, the layout and the kit-rule script, then `signoff run` on every configuration in signoff/, whole):
 
     make test
 
-`make review` runs the design review's benches at their corners, and `make seq-tb` runs the sequencer's logic bench and reset test alone.
+`make layout` draws the comparators into build/gds/ with the kit's PCells, and `make kit-rules` measures LU.b and the wide-line spacing on them. `make review` runs the design review's benches at their corners, `make seq-tb` runs the sequencer's logic bench and reset test alone, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md), which CI does not run.
 
 ## Tools
 
@@ -97,10 +120,12 @@ Run the tests (the unit tests, the co-simulation build, then `signoff run signof
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) and its logic bench |
 | Icarus Verilog | the sequencer's reset test |
 | Yosys | `make seq-synth`, a mapping onto sg13g2_stdcell |
-| Python 3 | generators, the capacitor-weight bench and the unit tests (standard library only, so no package is installed) |
+| Python 3 | generators, the capacitor-weight bench, the kit-rule script and the unit tests (standard library and the klayout module) |
+| KLayout ($PYTHON_EXE with klayout.db) | the layout script, from the kit's PCells, and the layout pictures |
+| Magic, Netgen, KLayout's DRC | signoff's extraction, LVS and DRC of the drawn cells |
 | make, patch, gcc | the build and the planted faults |
 
-The sign-off run above ended SIGNOFF OPEN: everything that failed is in signoff/pending. That list is the one record of what is not met, each row with its reason.
+signoff/pending is the one record of what is not met, each row with its reason.
 
 ## Interface
 
@@ -124,11 +149,12 @@ A control bit at 1 puts the capacitor up (P bottom plate at VREF, N at VSS). The
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file; leaves are listed in the sign-off configuration, dachalf and whirladc_core are included by the benches |
+| cells/ | one subcircuit a file; leaves are listed in the sign-off configurations, dachalf and whirladc_core are included by the benches |
+| layout/ | the klayout.db script that draws the comparators, and the script that draws their pictures |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches that signoff runs |
 | model/ | the ideal search in Python (the converter model is not built yet) |
-| tools/ | generators of cells/dacarray.sp and benches/dac_match.sp |
-| tests/ | unit tests, the sequencer's logic benches and the planted faults |
-| doc/ | the design review table and a note for each design failure met |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | generators of cells/dacarray.sp and benches/dac_match.sp, the kit-rule script and the crossings script |
+| tests/ | unit tests, their inputs (tests/cases/), the sequencer's logic benches and the planted faults |
+| doc/ | the design review table, the crossings table, the layout pictures and a note for each design failure met |
+| signoff/ | the sign-off configurations (whirladc.toml of kind models, comparators.toml of kind analog), the locked limits and the pending list |
