@@ -34,7 +34,7 @@ Every block exists on transistors, and the three comparators and their clock gat
 
 ## Results
 
-Every figure below comes from the sign-off runs inside one `bash .ci/run` of commit 2e079fb in a fresh clone, which ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The worst corner is given, and the full tables are in build/signoff/whirladc/spec/table.md and build/signoff/comparators/ after you run it.
+Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 2e079fb in a fresh clone, which ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The worst corner is given, and the full tables are in build/signoff/whirladc/spec/table.md and build/signoff/comparators/ after you run it.
 
 whirladc.toml ended SIGNOFF OPEN with nothing open but the rows in signoff/pending. comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault caught.
 
@@ -95,7 +95,7 @@ The CI figures above ran seven staircases (typical without mismatch, and two mis
 | fast, samples 1 and 2 | 14.9 min (without mismatch) | 8.5 and 8.7 min |
 | fast, sample 2, alone | | 8.8 min |
 
-The first cut's times were taken around `signoff sim` with three runs sharing the machine, on the first cut's comparators. The slowest staircase is above the 8 minutes of one core that the review set, and this is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md). In that CI run the checks of whirladc.toml took 993 s (16.5 min) of wall time on 8 cores, those of comparators.toml 46 s, and the whole of `bash .ci/run`, from the package check to the pending list, 1050 s (17.5 min).
+The first cut's times were taken around `signoff sim` with three runs sharing the machine, on the first cut's comparators. The other times come from the reruns described above, not from the CI run. The slowest staircase is above the 8 minutes of one core that the review set, and this is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md). In that CI run the checks of whirladc.toml took 993 s (16.5 min) of wall time on 8 cores, those of comparators.toml 46 s, and the whole of `bash .ci/run`, from the package check to the pending list, 1050 s (17.5 min).
 
 ## Quick start
 
