@@ -42,10 +42,9 @@ Cloadn outn vss 3f
 set num_threads=1
 save outp outn
 
-* Cap the step at 50 ps. With no cap the latch's regeneration was taken in a few coarse steps
-* and the schematic at fast decided against a 20 mV input.
-
 * check that the bracket ends decide opposite ways
+* Cap the step at 50 ps in every run. With no cap the latch's regeneration was taken in a few
+* coarse steps and the schematic at fast decided against a 20 mV input.
 alterparam vdiff = -0.02
 reset
 tran 0.2n 800n 0 0.05n uic
