@@ -192,6 +192,12 @@ module seq_tb;
             convert(-323.9 + 0.5 * real'(n) + 0.01 * real'(n % 7), e1, e2, 1'b0);
         end
 
+        $display("seq_tb: inputs beyond full scale, clamped");
+        for (int n = 0; n < 24; n++) begin
+            convert(-340.3 + 0.7 * real'(n), high_error, low_error, 1'b0);
+            convert(324.2 + 0.7 * real'(n), low_error, high_error, 1'b0);
+        end
+
         $display("seq_tb: forced (1, 0) pairs on the last step");
         for (int n = 0; n < 64; n++)
             convert(-300.45 + 9.5 * real'(n), no_error, no_error, 1'b1);
