@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_LIB  := $(COSIM_DIR)/whirladc_seq_cosim.so
 SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth layout kit-rules clean
+.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth seq-flow layout kit-rules model yield plots clean
 
 CONFIG := signoff/whirladc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -41,6 +41,22 @@ review: cosim
 crossings: cosim
 	python3 tools/crossings.py 4
 
+# Run the converter model and its agreement with the staircase at one corner (CORNER=typical)
+CORNER ?= typical
+model: cosim
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
+	signoff sim $(CONFIG) agree --corner $(CORNER) --out build/agree_$(CORNER)
+
+# Run the model's Monte Carlo yield, 1,000 dies, at the corner with the lowest SNDR
+YIELD_CORNER ?= fast
+yield:
+	signoff sim $(CONFIG) model_yield --corner $(YIELD_CORNER) --out build/yield
+
+# Draw the datasheet's plots from the last sign-off run and the model
+plots:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --target build/pylib matplotlib
+	python3 tools/plots.py build/signoff/whirladc doc
+
 # Regenerate the capacitor array and the DAC bench from their generators
 dacarray:
 	python3 tools/gen_dacarray.py
@@ -73,6 +89,10 @@ $(COSIM_LIB): $(RTL_SEQ) $(RTL_COSIM)
 # Run the logic bench and the reset test, as signoff does
 seq-tb: $(RTL_SEQ) tests/seq/seq_tb.sv tests/seq/seq_reset_tb.sv
 	SIGNOFF_DIR=build/seq_bench bash benches/seq_tb.sh
+
+# Take the sequencer through the stock OpenROAD flow, as signoff does
+seq-flow: $(RTL_SEQ)
+	SIGNOFF_DIR=build/seq_flow bash benches/seq_flow.sh
 
 # Map onto the kit's typical Liberty to show that the RTL synthesises
 seq-synth: $(RTL_SEQ)

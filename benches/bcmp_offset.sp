@@ -8,14 +8,16 @@ Vddg vddg 0 {vdd}
 Vss vss 0 0
 Ibias ibias vss 0.5u
 
-* core clock pin, first decision at the rising edge at 750 ns
+* core clock pin, first decision at the rising edge at 250 ns
 Vclk clk_src 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
 Rclk clk_src clk 200
 
-* enables from the sequencer, on from the falling edge at 500 ns (cycle 5)
+* enables from the sequencer, on 5 ns into the clock's low phase, as in cycle 5
+* Start the run in that low phase rather than a cycle earlier. The preamplifier gets the same
+* 245 ns before the edge, and each run is 300 ns instead of 800 ns (same offset to 0.01 mV).
 Ven_t en_t_src 0 0
-Ven_b en_b_src 0 PWL(0 0 505n 0 505.2n {vdd_dig})
-Ven_p en_p_src 0 PWL(0 0 505n 0 505.2n {vdd_dig})
+Ven_b en_b_src 0 PWL(0 0 5n 0 5.2n {vdd_dig})
+Ven_p en_p_src 0 PWL(0 0 5n 0 5.2n {vdd_dig})
 Ren_t en_t_src en_t 500
 Ren_b en_b_src en_b 500
 Ren_p en_p_src en_p 500
@@ -47,13 +49,13 @@ save outp outn
 * coarse steps and the schematic at fast decided against a 20 mV input.
 alterparam vdiff = -0.02
 reset
-tran 0.2n 800n 0 0.05n uic
-meas tran dec_lo find v(outp) at=790n
+tran 0.2n 300n 0 0.05n uic
+meas tran dec_lo find v(outp) at=290n
 set dec_lo = "$&dec_lo"
 alterparam vdiff = 0.02
 reset
-tran 0.2n 800n 0 0.05n uic
-meas tran dec_hi find v(outp) at=790n
+tran 0.2n 300n 0 0.05n uic
+meas tran dec_hi find v(outp) at=290n
 let ends_ok = (dec_hi gt 0.6) * ($dec_lo lt 0.6)
 if ends_ok = 0
   echo "bcmp_offset: threshold outside +-20 mV"
@@ -70,8 +72,8 @@ while $step < 10
   set mid = "$&mid"
   alterparam vdiff = $mid
   reset
-  tran 0.2n 800n 0 0.05n uic
-  meas tran dec find v(outp) at=790n
+  tran 0.2n 300n 0 0.05n uic
+  meas tran dec find v(outp) at=290n
   if dec > 0.6
     set hi = $mid
   else

@@ -47,7 +47,7 @@ Cloadn outn vss 3f
 
 .control
 set num_threads=1
-save prep pren outp outn
+save prep pren outp outn vdd#branch
 tran 0.2n 6000n uic
 
 * sample the preamplifier output 1 ns before each rising edge
@@ -84,5 +84,10 @@ echo "start_error_lsb = $&err_start"
 echo "step_up_error_lsb = $&err_up"
 echo "step_down_error_lsb = $&err_down"
 echo "memory_error_lsb = $&worst"
+
+* supply power of bpre and blatch while enabled, over two whole cycles
+meas tran qon integ vdd#branch from=1000n to=2000n
+let pre_on_uw = -qon/1e-6*vsup*1e6
+echo "pre_on_uw = $&pre_on_uw"
 .endc
 .end

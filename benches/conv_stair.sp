@@ -109,6 +109,12 @@ let supply_volts = v(vdd_src)[length(v(vdd_src)) - 1]
 let reference_volts = v(vref_src)[length(v(vref_src)) - 1]
 let power = -supply_current * supply_volts - reference_current * reference_volts + 0.5e-6 * supply_volts
 let power_uw = power * 1e6
+let supply_uw = -supply_current * supply_volts * 1e6
+let reference_uw = -reference_current * reference_volts * 1e6
+let bias_uw = 0.5e-6 * supply_volts * 1e6
 echo "power_uw = $&power_uw"
+echo "supply_uw = $&supply_uw"
+echo "reference_uw = $&reference_uw"
+echo "bias_uw = $&bias_uw"
 .endc
 .end

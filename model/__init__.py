@@ -1,0 +1,1 @@
+"""whirladc converter model."""

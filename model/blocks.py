@@ -1,0 +1,292 @@
+"""Block runs that give the model its parameters at one corner."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import capacitors
+from model.converter import Comparator, Parameters, metastable_input
+from model.metrics import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+LSB_V = 2.0 / 648
+
+# fixed mismatch seeds of the model's die: TCMP1, TCMP2, BCMP and the capacitors
+SEED_UPPER = 101
+SEED_LOWER = 102
+SEED_BINARY = 103
+SEED_CAPACITORS = 104
+
+# clock high time that a comparator has to resolve in, less the edge
+DECISION_WINDOW_NS = 245.0
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench: header, netlist and run folder."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.netlist_text = self.netlist.read_text()
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
+            self.vref = float(os.environ["SIGNOFF_VREF"])
+        except KeyError as missing:
+            raise BlockError(f"{missing} is not set; run this bench through signoff") from None
+        self.models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+    def mismatch_header(self, seed):
+        """The corner's header with the kit's mismatch sections and a fixed seed."""
+        lines = []
+        for line in self.header.splitlines():
+            match = re.match(r"^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)$", line)
+            if match and not match.group(3).endswith("_mismatch"):
+                line = f"{match.group(1)}{match.group(3)}_mismatch"
+            if line.lower().startswith(".option seed"):
+                line = f".option seed={seed}"
+            lines.append(line)
+        if not any(line.lower().startswith(".option seed") for line in lines):
+            lines.append(f".option seed={seed}")
+        return "\n".join(lines) + "\n"
+
+
+def bench_deck(corner, bench, header, edits=(), before_end=()):
+    """A bench deck of the project with this corner's header and netlist in front.
+
+    Each edit is (old, new) and must match once. Lines in before_end go just above .endc.
+    """
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    for old, new in edits:
+        if body.count(old) != 1:
+            raise BlockError(f"{bench}: edit target {old!r} found {body.count(old)} times")
+        body = body.replace(old, new)
+    if before_end:
+        if body.count(".endc") != 1:
+            raise BlockError(f"{bench}: no single .endc")
+        body = body.replace(".endc", "\n".join(before_end) + "\n.endc")
+    return f"{title}\n{header}.include {corner.netlist}\n{inline_includes(body)}"
+
+
+def inline_includes(text):
+    """Copy each .include of a project file in place, with $ROOT filled in, as signoff does."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(inline_includes((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line.replace("$ROOT/", f"{ROOT}/"))
+    return "\n".join(lines)
+
+
+def run_deck(folder, deck, figures):
+    """Run one deck in its own folder and return the named figures it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    printed = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    missing = [name for name in figures if name not in printed or not np.isfinite(printed[name])]
+    if result.returncode != 0 or missing:
+        raise BlockError(f"{folder}: ngspice exit {result.returncode}, missing {missing}; "
+                         f"see {folder / 'run.log'}")
+    return {name: printed[name] for name in figures}
+
+
+class Runs:
+    """The block runs of one corner, on a small pool of single-threaded ngspice runs."""
+
+    def __init__(self, corner, mismatch, noise=True, workers=2):
+        self.corner = corner
+        self.mismatch = mismatch
+        self.noise = noise
+        self.workers = workers
+        self.folder = corner.folder / ("blocks_mismatch" if mismatch else "blocks")
+
+    def header(self, seed):
+        return self.corner.mismatch_header(seed) if self.mismatch else self.corner.header
+
+    def jobs(self):
+        """(name, bench, seed, edits, extra control lines, figures) of every run."""
+        upper = SEED_UPPER if self.mismatch else 1
+        lower = SEED_LOWER if self.mismatch else 1
+        binary = SEED_BINARY if self.mismatch else 1
+        cm_low = [(".param vdiff=0 vcm=0.5", ".param vdiff=0 vcm=0.4")]
+        # the trim search of bcmp is the longest run, so it goes first
+        jobs = [
+            ("binary_offset", "bcmp_offset", binary, [], [], ["offset_mv"]),
+            ("upper_offset", "tcmp_offset", upper, [], [], ["offset_mv"]),
+            ("upper_offset_cm", "tcmp_offset", upper, cm_low, [], ["offset_mv"]),
+            ("driver_settling", "dacdrv_settle", 1, [], [], ["residue_lsb"]),
+            ("preamp_memory", "bpre_memory", 1, [],
+             [], ["start_error_lsb", "step_up_error_lsb", "step_down_error_lsb"]),
+            ("sampling", "bootsw_thd", 1, [("save xhalf.t1_0", "save in xhalf.t1_0"),
+                                           ("linearize q", "wrdata sampling.txt q v(in)\nlinearize q")],
+             [], ["thd_dbc"]),
+        ]
+        if self.noise:
+            jobs += [
+                ("upper_noise", "tcmp_noise", 1, [], [], ["noise_mv"]),
+                ("binary_noise", "bcmp_noise", 1, [], [], ["noise_mv"]),
+                ("upper_time_10mv", "tcmp_energy", 1, [], [], ["decision_ns"]),
+                ("upper_time_1mv", "tcmp_energy", 1,
+                 [(".param vin_diff=10m", ".param vin_diff=1m")], [], ["decision_ns"]),
+                ("binary_time_1mv", "bcmp_delay", 1, [], [], ["delay_ns"]),
+                ("binary_time_10mv", "bcmp_delay", 1,
+                 [("vstep=1m", "vstep=10m")], [], ["delay_ns"]),
+            ]
+        if self.mismatch:
+            jobs += [
+                ("lower_offset", "tcmp_offset", lower, [], [], ["offset_mv"]),
+                ("lower_offset_cm", "tcmp_offset", lower, cm_low, [], ["offset_mv"]),
+            ]
+        return jobs
+
+    def run(self):
+        def one(job):
+            name, bench, seed, edits, extra, figures = job
+            print(f"model: running {name} ({bench}, seed {seed})", flush=True)
+            deck = bench_deck(self.corner, bench, self.header(seed), edits, extra)
+            return name, run_deck(self.folder / name, deck, figures)
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return dict(pool.map(one, self.jobs()))
+
+
+def distortion_fit(path, vcm):
+    """k2 and k3 of the held level against the input: q = a1 u + a2 u^2 + a3 u^3 + a0."""
+    data = read_wrdata(path, 4)
+    charge, level = data[:, 1], data[:, 3]
+    coefficients = np.polyfit(level - vcm, charge, 3)
+    a3, a2, a1, _ = coefficients
+    return a2 / a1, a3 / a1
+
+
+def dac_capacitors(corner, plan_elements, rng):
+    """Four halves' capacitances in element order, each unit with its own draw when rng is set."""
+    area, edge = capacitors.kit_constants(corner.header, corner.models)
+    found = capacitors.units(corner.netlist_text)
+    result = {}
+    for dac in ("a", "b"):
+        result[dac] = {}
+        for half in ("p", "n"):
+            nodes = capacitors.node_capacitances(found, area, edge, rng)
+            result[dac][half] = np.array([nodes[name] for name, _, _, _ in plan_elements])
+    return result
+
+
+def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
+    """Parameters of the corner: block runs first, then the capacitors of the netlist.
+
+    Without noise, the noise and decision-time runs are left out and both stay at zero, as in
+    a transient run on transistors.
+    """
+    runs = Runs(corner, mismatch, noise, workers)
+    figures = runs.run()
+    p = Parameters(vref=corner.vref, vx=corner.vref / 2, vcm=0.5,
+                   temperature_c=corner.temperature)
+    label = "mismatch seed" if mismatch else "no mismatch"
+    source = {}
+
+    # capacitors from the netlist, with the kit's sigma for each unit
+    rng = np.random.default_rng(SEED_CAPACITORS) if mismatch else None
+    p.capacitors = dac_capacitors(corner, plan_elements, rng)
+    source["capacitors"] = (f"{corner.netlist.name}: cap_cmim units with the kit's area and edge "
+                            + (f"terms, unit sigma 1 %/sqrt(area), seed {SEED_CAPACITORS}"
+                               if mismatch else "terms, no mismatch"))
+
+    # offsets and their common-mode slope from trim searches
+    def offset(name, seed):
+        at_vx = figures[f"{name}_offset"]["offset_mv"] * 1e-3
+        at_low = figures[f"{name}_offset_cm"]["offset_mv"] * 1e-3
+        slope = (at_vx - at_low) / 0.1
+        source[f"{name}_offset"] = (f"tcmp_offset trim search, {label} {seed}: "
+                                    f"{at_vx * 1e3:.3f} mV at 0.5 V, {at_low * 1e3:.3f} mV at 0.4 V")
+        return at_vx, slope
+
+    upper_offset, upper_slope = offset("upper", SEED_UPPER)
+    if mismatch:
+        lower_offset, lower_slope = offset("lower", SEED_LOWER)
+    else:
+        lower_offset, lower_slope = upper_offset, upper_slope
+        source["lower_offset"] = "same as the upper comparator, since both are one cell without mismatch"
+    binary_offset = figures["binary_offset"]["offset_mv"] * 1e-3
+    source["binary_offset"] = f"bcmp_offset trim search, {label} {SEED_BINARY}: {binary_offset * 1e3:.3f} mV"
+
+    # noise from .noise estimates
+    if not noise:
+        upper_noise = binary_noise = upper_limit = binary_limit = 0.0
+        source["noise"] = "not run: the comparison is with a noiseless transient, so noise is off"
+        source["decision_time"] = "not run: every input is taken as resolved, as in a transient"
+    else:
+        upper_noise, binary_noise, upper_limit, binary_limit = noise_and_time(figures, source)
+
+    p.upper = Comparator(upper_offset, upper_slope, upper_noise, upper_limit)
+    p.lower = Comparator(lower_offset, lower_slope, upper_noise, upper_limit)
+    p.binary = Comparator(binary_offset, 0.0, binary_noise, binary_limit)
+    p.thermal_noise = noise
+    source["binary_cm"] = "no common-mode slope: the binary steps keep the top plates within 40 mV of VX"
+
+    # settling residue of the drivers and the preamplifier's memory
+    residue = figures["driver_settling"]["residue_lsb"]
+    p.settle_fraction = residue * LSB_V / corner.vref
+    source["settling"] = f"dacdrv_settle: {residue:.4f} LSB of a full VREF swing after 200 ns"
+    memory = figures["preamp_memory"]
+    p.memory_fraction = max(memory["step_up_error_lsb"], memory["step_down_error_lsb"]) / 8
+    p.memory_start_fraction = memory["start_error_lsb"] / 8
+    source["preamp_memory"] = (f"bpre_memory: start {memory['start_error_lsb']:.4f} LSB, steps "
+                               f"{memory['step_up_error_lsb']:.4f} and {memory['step_down_error_lsb']:.4f} LSB "
+                               "after 8-LSB steps")
+
+    # sampling distortion of one half at -1 dBFS, 100 kHz
+    p.distortion = distortion_fit(runs.folder / "sampling" / "sampling.txt", 0.5)
+    source["sampling"] = (f"bootsw_thd: one half at 100 kHz, THD {figures['sampling']['thd_dbc']:.1f} dBc, "
+                          f"k2 {p.distortion[0]:.3e} /V, k3 {p.distortion[1]:.3e} /V^2")
+
+    # Leave the comparators' inputs and wiring off the top plates. Their load scales every
+    # comparator error at the input by the same factor, within the 2 % that the arrays allow.
+    p.top_load_f = 0.0
+    source["top_load"] = ("not run: no top-plate load beyond the capacitors, which understates "
+                          "comparator errors at the input by up to 2 %")
+    p.sources = source
+    return p
+
+
+def noise_and_time(figures, source):
+    """Comparator noise from the .noise estimates and the decision-time law of each comparator."""
+    upper_noise = figures["upper_noise"]["noise_mv"] * 1e-3
+    binary_noise = figures["binary_noise"]["noise_mv"] * 1e-3
+    source["noise"] = (f"tcmp_noise {upper_noise * 1e3:.3f} mV, bcmp_noise {binary_noise * 1e3:.3f} mV rms, "
+                       "estimates from .noise at the corner's temperature")
+
+    # decision-time law from two overdrives
+    def law(name, t_small, t_large):
+        tau = max((t_small - t_large) / np.log(10), 0.0)
+        limit = metastable_input(t_small, 1e-3, tau, DECISION_WINDOW_NS)
+        source[f"{name}_time"] = (f"{t_small:.2f} ns at 1 mV, {t_large:.2f} ns at 10 mV, tau {tau:.2f} ns, "
+                                  f"unresolved below {limit:.2e} V in {DECISION_WINDOW_NS:.0f} ns")
+        return limit
+
+    upper_limit = law("upper", figures["upper_time_1mv"]["decision_ns"],
+                      figures["upper_time_10mv"]["decision_ns"])
+    binary_limit = law("binary", figures["binary_time_1mv"]["delay_ns"],
+                       figures["binary_time_10mv"]["delay_ns"])
+
+    return upper_noise, binary_noise, upper_limit, binary_limit
