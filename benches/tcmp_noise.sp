@@ -50,8 +50,9 @@ let margin = 0.02
 save xdut.ckb xdut.op xdut.on @n.xmrep_in.nsg13_lv_pmos[ids] @n.xmrep_in.nsg13_lv_pmos[vds] @n.xmrep_in.nsg13_lv_pmos[vdss] @n.xmrep_in.nsg13_lv_pmos[gm] @n.xmrep_ln.nsg13_lv_nmos[vth]
 
 * time the integration from the cell's clock edge
+* Run to 80 ns, well past the window's end, which falls near 39 ns at slow.
 echo "tcmp_noise: transient for tint"
-tran 0.01n 40n
+tran 0.01n 80n
 let half = vsup/2
 meas tran tedge when v(xdut.ckb)=$&half fall=1
 meas tran vthn find @n.xmrep_ln.nsg13_lv_nmos[vth] at=tedge

@@ -7,7 +7,7 @@ XMci_p ckb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; small, drives tail a
 XMci_n ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * tail and input pair
-XMtail tail ckb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1   ; weak tail, pair in weak inversion integrates longer
+XMtail tail ckb vdd vdd sg13_lv_pmos w=0.3u l=0.8u ng=1   ; weak tail, long enough to restore the integration time lost with Con and Cop
 XMin1 sn inp tail vdd sg13_lv_pmos w=1.5u l=0.4u ng=1   ; area for offset, gate cap under the 8 fF top-plate budget
 XMin2 sp inn tail vdd sg13_lv_pmos w=1.5u l=0.4u ng=1   ; matched to XMin1
 
@@ -21,8 +21,8 @@ XMln2 op on vss vss sg13_lv_nmos w=1u l=0.3u ng=1
 * The noise of the integrating pair goes as kT over the charge it moves, so these set it.
 XCsn sn vss cap_cmim w=2.8u l=2.8u   ; 12.2 fF, brings the .noise estimate under 0.6 mV at fast
 XCsp sp vss cap_cmim w=2.8u l=2.8u   ; matched to XCsn
-XCon on vss cap_cmim w=2.8u l=2.8u   ; 12.2 fF, keeps the cross pair off through integration
-XCop op vss cap_cmim w=2.8u l=2.8u   ; matched to XCon
+* On and op carry no capacitor, because the winner swings to vdd every decision and 12 fF
+* there cost about 30 fJ at ff, 1.32 V, 85 C. The longer tail restores the integration time.
 
 * reset switches
 XMrs1 sn ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; minimum, precharge has 250 ns

@@ -195,9 +195,9 @@ def fitted_latch(name, sizes, caps):
 
 
 def tcmp():
-    sizes = {"cap": 2.8, "tail_w": 0.3, "tail_l": 0.5, "in_w": 1.5, "in_l": 0.4, "ln_w": 1.0, "ln_l": 0.3,
+    sizes = {"cap": 2.8, "tail_w": 0.3, "tail_l": 0.8, "in_w": 1.5, "in_l": 0.4, "ln_w": 1.0, "ln_l": 0.3,
              "pattern": "BBA"}
-    return fitted_latch("tcmp", sizes, ["on", "sn", "sp", "op"])
+    return fitted_latch("tcmp", sizes, ["sn", "sp"])
 
 
 def blatch():

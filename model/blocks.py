@@ -162,7 +162,7 @@ class Runs:
     def run(self):
         def one(job):
             name, bench, seed, edits, extra, figures = job
-            print(f"model: running {name} ({bench}, seed {seed})", flush=True)
+            print(f"blocks: running {name} ({bench}, seed {seed})", flush=True)
             deck = bench_deck(self.corner, bench, self.header(seed), edits, extra)
             return name, run_deck(self.folder / name, deck, figures)
 

@@ -47,9 +47,9 @@ All four comparator leaves pass DRC and LVS in that run, and `make kit-rules` pa
 
 ## Open
 
-tcmp_noise at slow gives no value. The bench ends the integration window when op reaches the NMOS threshold or the pair leaves saturation, within a 40 ns transient. With balanced inputs the new layout lets on win at slow, so op falls back and the window does not end before the transient does. In a scratch copy of the slow deck, inp 2 mV above inn gave a 17.9 ns window and 0.25 mV, and inp 2 mV below inn failed the same way. The first cut's offset happened to let op win. The bench needs to take the higher of on and op.
+tcmp's wiring is still above the 25 fF aim, at 41.4 fF after Con and Cop were removed (see the note on tcmp's energy at the fast, hot crossing), while tcmp_energy at typical fell to 92.8 fJ, under the 110 fJ aim. In a layer-removal extraction of the earlier layout, its 45.2 fF split into about 15 fF of Metal3 tracks, 10 fF of Metal2 stubs, 5 fF of Metal4, 4.5 fF around the MIM capacitors (the kit's cmim has about 0.55 fF of its own from the top plate) and 11 fF in Metal1, poly and contacts. Most of the Metal3 sits on the crossing pairs of the gate channel, which span the PMOS row because the NOR gates of the output latch sit at its ends beyond the input pair.
 
-tcmp's wiring is still above the 25 fF aim and tcmp_energy above the 110 fJ aim. In the same kind of layer-removal extraction, the 45.2 fF split into about 15 fF of Metal3 tracks, 10 fF of Metal2 stubs, 5 fF of Metal4, 4.5 fF around the MIM capacitors (the kit's cmim has about 0.55 fF of its own from the top plate) and 11 fF in Metal1, poly and contacts. Most of the Metal3 sits on the crossing pairs of the gate channel, which span the PMOS row because the NOR gates of the output latch sit at its ends beyond the input pair.
+tcmp_noise at slow once gave no value, because the bench ended the window only on op. It now takes the higher of on and op, and runs to 80 ns.
 
 ## Input tracks of the latches
 
