@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 and M2 while the converter model, the sequencer's flow and the datasheet were built. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - major
      - The over-range budget summed 40 to 43 mV against 35.7 mV at the comparator in the +-30 mV offset test, and the timing table allowed 2 LSB of ternary settling.
      - Everything beyond the 30 mV test stays within 5 mV at the comparator: top-plate load below 2 % of a half, TCMP noise 0.6 mV rms, ternary settling 0.3 LSB, DAC A against B 0.5 mV, common mode 1 mV.
-     - ``tcmp_noise`` row ``review_tcmp_noise`` (0.6 mV, a .noise estimate); ``dac_match`` at slow, row ``review_ternary_settling`` (0.3 LSB); ``offset_tolerance`` waits for the model and is listed in ``signoff/pending``.
+     - ``tcmp_noise`` row ``review_tcmp_noise`` (0.6 mV, a .noise estimate); ``dac_match`` at slow, row ``review_ternary_settling`` (0.3 LSB); ``model``, row ``offset_tolerance`` (1 dB at every corner), whose block runs take the settling residue (dacdrv_settle), the preamplifier's memory (bpre_memory) and the ternary comparators' common-mode slope (tcmp_offset at 0.5 V and 0.4 V).
    * - R4
      - major
      - Capacitors sized by area alone put group weights off by up to 0.86 LSB, because the kit adds 40 aF/um of edge.
@@ -50,8 +50,8 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - S1
      - major
      - The SNDR model's inputs carry no sampling distortion and no random capacitor mismatch, and bootsw's -70 dBc had no bench, so a sampling network with -50 dBc distortion would still pass the sndr row.
-     - bootsw has a distortion bench. The model, when it is built, must take the sampling network's distortion from a -1 dBFS sine near 100 kHz at each corner and apply fixed-seed capacitor mismatch from the kit's sigma.
-     - ``bootsw_thd``, row ``bootsw_thd`` (-70 dBc); the model's part is listed in ``signoff/pending``.
+     - bootsw has a distortion bench. The model takes the sampling network's distortion at each corner from the same deck (one half at 100 kHz, -1 dBFS), as a cubic fit of the held level against the input, and draws every capacitor unit from the kit's sigma with a fixed seed.
+     - ``bootsw_thd``, row ``bootsw_thd`` (-70 dBc); ``model``, row ``sndr`` (54 dB at every corner); the planted fault ``bootsw_base_on_vss`` (the boost capacitor's base plate tied to vss) must fail ``sndr``.
    * - S2
      - major
      - The level of samp in reset was undefined. A sequencer that resets into cycle 0 keeps samp high, so the boost capacitor is never charged, and a first input near full scale at slow is not tracked.
@@ -105,5 +105,15 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - C3
      - minor
      - While the top-plate switches are open, the kicked rail puts up to 1.5 V (vdd plus 0.18 V at fast) across XMTGC, XMTSW, XMTCH and the hold inverter, above the 1.32 V top of the supply range.
-     - None yet. No bench checks device voltages, and this stress is open in ``signoff/pending``.
-     - Open (``sampctl_overvoltage`` in ``signoff/pending``).
+     - None adopted. sampctl_stress measures every sampctl device over a conversion and reads 1.75 V at fast, where the sampling logic's edge overshoots add to the rail's 1.50 V. Two attempts with a flying supply for the rail-side devices took the rail's share within 1.32 V but left the edges, and the staircase with the second one stopped on 'timestep too small' at typical, so neither was adopted (note Kicked gate rail of the top-plate switches).
+     - ``sampctl_stress``, row ``review_sampctl_stress`` (1.32 V, every corner), open in ``signoff/pending``.
+   * - M1
+     - minor
+     - bcmp_offset idled 500 ns in each of its twelve runs before the preamplifier was enabled. The model bench repeats the trim search at every corner, where it took 320 s of the bench's 9 minutes of one core at typical.
+     - The run now starts in the low phase in which the preamplifier is enabled, so the preamplifier still gets 245 ns before the edge and each run is 300 ns instead of 800 ns. At typical the offset read -0.137 mV without mismatch (-0.14 mV before) and -6.504 mV with mismatch seed 103 (the same to 0.001 mV), in 119 s instead of 320 s.
+     - ``bcmp_offset``, row ``review_bcmp_offset``; ``model``.
+   * - M2
+     - minor
+     - The logic bench never drove an input beyond full scale, so the code clamp was untested. A sequencer that clamped above 648 instead of 647 passed seq_tb with no failure.
+     - seq_tb converts 48 inputs beyond -324 and +324 LSB with ternary errors of 12 LSB. The clamp at 648 now gives two failures.
+     - ``seq_tb``, row ``sequencer_bench``; the planted fault ``seq_lsb_from_trial`` must fail it.

@@ -243,8 +243,8 @@ class Converter:
 
 
 def peer_parameters(parameters):
-    """The peer's capacitors: whirladc's half capacitance split in ideal radix-3 ratios, each
-    element with its own kit-sigma draw taken from the same die's relative errors."""
+    """The peer's capacitors: each of whirladc's halves split in ideal radix-3 ratios, without
+    mismatch, so that the peer loses SNDR only to its comparators."""
     peer = Parameters(**{key: value for key, value in parameters.__dict__.items()})
     weights = np.array([n for _, n, _, _ in PEER.elements()], dtype=float)
     peer.capacitors = {}

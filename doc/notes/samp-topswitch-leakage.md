@@ -20,7 +20,7 @@ A stack of two 0.6 um devices, whose middle node rises, cut this to a few nA. Ne
 
 ## Fix
 
-The open gates now sit below the lowest top-plate level. The gate pulldown (XMTGD) returns to a rail, tneg, that is held at vss until trk falls, about 3 ns after the top opens, and is then kicked down by 15 fF from a delayed copy of trk. When the switches close, trk rises first, the rail returns to vss, and the boost network lifts the gate as before. How the rail is held and kicked is in the note Kicked gate rail of the top-plate switches.
+The open gates now sit below the lowest top-plate level. The gate pulldown (XMTGD) returns to a rail, tneg, that is held at vss until trk falls, about 3 ns after the top opens, and is then kicked down by 41 fF from a delayed copy of trk. When the switches close, trk rises first, the rail returns to vss, and the boost network lifts the gate as before. How the rail is held and kicked is in the note Kicked gate rail of the top-plate switches.
 
 sampctl_leak measures the fix. It holds DAC A's N top plate at -0.14 V from just after the drivers turn on and integrates the charge that reaches it over 500 ns, from 300 ns to 800 ns. The charge is converted at 1 LSB = 3.086 mV on a 1.46 pF half (4.506 fC). The row review_top_leakage holds it to 0.25 LSB at every corner.
 
@@ -37,4 +37,4 @@ On the drawn comparators of commit 91fd671, the staircase at fast without mismat
 
 ## Still open
 
-The kicked rail puts vdd plus the kick across some gate oxides while the switches are open. XMTGC, XMTGD, XMTSW, XMTCH and the hold inverter see up to 1.52 V at fast (1.32 V + 0.2 V), where the boost network otherwise keeps every device at or below vdd. This has not been checked against the kit's voltage limits.
+The kicked rail puts vdd plus the kick across some gate oxides while the switches are open, 1.50 V at fast on XMTGC, XMTGD, XMTSW, XMTCH and the hold inverter. The sampctl_stress testbench measures it, and the attempts to remove it are in the note Kicked gate rail of the top-plate switches.
