@@ -6,7 +6,10 @@ COSIM_DIR  := build/cosim
 COSIM_LIB  := $(COSIM_DIR)/whirladc_seq_cosim.so
 SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth seq-flow layout kit-rules model yield plots clean
+.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth seq-flow layout kit-rules model yield plots datasheet clean
+
+# Packages that the model and plots import, where .ci/run or `make plots` installs them
+export PYTHONPATH := $(CURDIR)/build/pylib$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CONFIG := signoff/whirladc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,10 +55,15 @@ YIELD_CORNER ?= fast
 yield:
 	signoff sim $(CONFIG) model_yield --corner $(YIELD_CORNER) --out build/yield
 
-# Draw the datasheet's plots from the last sign-off run and the model
+# Draw the datasheet's plots and write its results table from the last sign-off run and the
+# model; RUN names that run in the datasheet
+RUN ?= the sign-off run in build/signoff/whirladc
 plots:
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --target build/pylib matplotlib
 	python3 tools/plots.py build/signoff/whirladc doc
+
+datasheet: plots
+	python3 tools/datasheet_table.py signoff/whirladc.toml build/signoff/whirladc "$(RUN)"
 
 # Regenerate the capacitor array and the DAC bench from their generators
 dacarray:

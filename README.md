@@ -120,7 +120,9 @@ Run the tests (the unit tests, the co-simulation build, the layout and the kit-r
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) and its logic bench |
 | Icarus Verilog | the sequencer's reset test |
 | Yosys | `make seq-synth`, a mapping onto sg13g2_stdcell |
-| Python 3 | generators, the capacitor-weight bench, the kit-rule script and the unit tests (standard library and the klayout module) |
+| Python 3 with numpy and scipy | the converter model and its benches, generators, the capacitor-weight bench, the kit-rule script and the unit tests; .ci/run installs numpy and scipy into build/pylib with pip when python3 lacks them |
+| matplotlib | the datasheet's plots (`make plots` installs it into build/pylib when python3 lacks it); CI does not draw them |
+| OpenROAD-flow-scripts ($FLOW_HOME) | the sequencer's synthesis, placement and routing on sg13g2_stdcell (benches/seq_flow.sh, flow/whirladc_seq/) and its routed timing in OpenROAD |
 | KLayout ($PYTHON_EXE with klayout.db) | the layout script, from the kit's PCells, and the layout pictures |
 | Magic, Netgen, KLayout's DRC | signoff's extraction, LVS and DRC of the drawn cells |
 | make, patch, gcc | the build and the planted faults |
@@ -153,8 +155,9 @@ A control bit at 1 puts the capacitor up (P bottom plate at VREF, N at VSS). The
 | layout/ | the klayout.db script that draws the comparators, and the script that draws their pictures |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches that signoff runs |
-| model/ | the ideal search in Python (the converter model is not built yet) |
-| tools/ | generators of cells/dacarray.sp and benches/dac_match.sp, the kit-rule script and the crossings script |
+| model/ | the converter model: the search replay (converter.py), the block runs that give its parameters (blocks.py), the netlist's capacitors (capacitors.py), SNDR and linearity (metrics.py), and the ideal search (search.py) |
+| flow/ | the sequencer's configuration, constraints and routed-timing script for the stock OpenROAD flow |
+| tools/ | generators of cells/dacarray.sp and benches/dac_match.sp, the kit-rule script, the crossings script and the datasheet's plots and results table |
 | tests/ | unit tests, their inputs (tests/cases/), the sequencer's logic benches and the planted faults |
 | doc/ | the design review table, the crossings table, the layout pictures and a note for each design failure met |
 | signoff/ | the sign-off configurations (whirladc.toml of kind models, comparators.toml of kind analog), the locked limits and the pending list |

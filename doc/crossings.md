@@ -21,7 +21,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | block | crossing | row | figure | limit | status |
 |---|---|---|---|---|---|
 | bpre, blatch, cmpgate | ss_1v08_85c | binary_decision | 5.315 ns | at most 50 | met |
-| tcmp | ss_1v08_85c | ternary_energy | 94.8305 fJ | at most 150 | met |
+| tcmp | ss_1v08_85c | ternary_energy | 75.4988 fJ | at most 150 | met |
 | dacarray | ss_1v08_85c | review_dac_weights | 0.005 LSB | at most 0.05 | met on the schematic |
 | sampctl | ss_1v08_85c | review_top_to_switch | 5.1507 ns | at least 2 | met on the schematic |
 | sampctl | ss_1v08_85c | review_switch_to_driver | 0.9097 ns | at least 0 | met on the schematic |
@@ -33,7 +33,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | ss_1v08_85c | dac_driver_settling | 0.000618904 LSB | at most 0.1 | met on the schematic |
 | vxgen | ss_1v08_85c | vx_settling | 1.3764 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | ff_1v32_m40c | binary_decision | 1.16273 ns | at most 50 | met |
-| tcmp | ff_1v32_m40c | ternary_energy | 141.673 fJ | at most 150 | met |
+| tcmp | ff_1v32_m40c | ternary_energy | 116.645 fJ | at most 150 | met |
 | dacarray | ff_1v32_m40c | review_dac_weights | 0.0038 LSB | at most 0.05 | met on the schematic |
 | sampctl | ff_1v32_m40c | review_top_to_switch | 2.0984 ns | at least 2 | met on the schematic |
 | sampctl | ff_1v32_m40c | review_switch_to_driver | 0.3117 ns | at least 0 | met on the schematic |
@@ -45,7 +45,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | ff_1v32_m40c | dac_driver_settling | 0.000258126 LSB | at most 0.1 | met on the schematic |
 | vxgen | ff_1v32_m40c | vx_settling | 0.8799 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | ff_1v08_85c | binary_decision | 1.99554 ns | at most 50 | met |
-| tcmp | ff_1v08_85c | ternary_energy | 98.1658 fJ | at most 150 | met |
+| tcmp | ff_1v08_85c | ternary_energy | 81.1059 fJ | at most 150 | met |
 | dacarray | ff_1v08_85c | review_dac_weights | 0.0038 LSB | at most 0.05 | met on the schematic |
 | sampctl | ff_1v08_85c | review_top_to_switch | 4.0644 ns | at least 2 | met on the schematic |
 | sampctl | ff_1v08_85c | review_switch_to_driver | 0.6171 ns | at least 0 | met on the schematic |
@@ -57,7 +57,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | ff_1v08_85c | dac_driver_settling | 0.0010692 LSB | at most 0.1 | met on the schematic |
 | vxgen | ff_1v08_85c | vx_settling | 4.2905 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | ss_1v32_m40c | binary_decision | 1.89179 ns | at most 50 | met |
-| tcmp | ss_1v32_m40c | ternary_energy | 143.919 fJ | at most 150 | met |
+| tcmp | ss_1v32_m40c | ternary_energy | 114.228 fJ | at most 150 | met |
 | dacarray | ss_1v32_m40c | review_dac_weights | 0.005 LSB | at most 0.05 | met on the schematic |
 | sampctl | ss_1v32_m40c | review_top_to_switch | 2.4942 ns | at least 2 | met on the schematic |
 | sampctl | ss_1v32_m40c | review_switch_to_driver | 0.4199 ns | at least 0 | met on the schematic |
@@ -69,7 +69,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | ss_1v32_m40c | dac_driver_settling | 0.0004212 LSB | at most 0.1 | met on the schematic |
 | vxgen | ss_1v32_m40c | vx_settling | 1.1972 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | sf_1v08_27c | binary_decision | 2.62389 ns | at most 50 | met |
-| tcmp | sf_1v08_27c | ternary_energy | 91.7593 fJ | at most 150 | met |
+| tcmp | sf_1v08_27c | ternary_energy | 73.6421 fJ | at most 150 | met |
 | dacarray | sf_1v08_27c | review_dac_weights | 0.0018 LSB | at most 0.05 | met on the schematic |
 | sampctl | sf_1v08_27c | review_top_to_switch | 3.68 ns | at least 2 | met on the schematic |
 | sampctl | sf_1v08_27c | review_switch_to_driver | 0.5776 ns | at least 0 | met on the schematic |
@@ -81,7 +81,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | sf_1v08_27c | dac_driver_settling | 0.000483161 LSB | at most 0.1 | met on the schematic |
 | vxgen | sf_1v08_27c | vx_settling | 1.2265 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | sf_1v32_27c | binary_decision | 1.54008 ns | at most 50 | met |
-| tcmp | sf_1v32_27c | ternary_energy | 145.288 fJ | at most 150 | met |
+| tcmp | sf_1v32_27c | ternary_energy | 117.371 fJ | at most 150 | met |
 | dacarray | sf_1v32_27c | review_dac_weights | 0.0018 LSB | at most 0.05 | met on the schematic |
 | sampctl | sf_1v32_27c | review_top_to_switch | 2.8308 ns | at least 2 | met on the schematic |
 | sampctl | sf_1v32_27c | review_switch_to_driver | 0.4466 ns | at least 0 | met on the schematic |
@@ -93,7 +93,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | sf_1v32_27c | dac_driver_settling | 0.0003564 LSB | at most 0.1 | met on the schematic |
 | vxgen | sf_1v32_27c | vx_settling | 1.0108 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | fs_1v08_27c | binary_decision | 2.91984 ns | at most 50 | met |
-| tcmp | fs_1v08_27c | ternary_energy | 89.8546 fJ | at most 150 | met |
+| tcmp | fs_1v08_27c | ternary_energy | 72.757 fJ | at most 150 | met |
 | dacarray | fs_1v08_27c | review_dac_weights | 0.0018 LSB | at most 0.05 | met on the schematic |
 | sampctl | fs_1v08_27c | review_top_to_switch | 3.8771 ns | at least 2 | met on the schematic |
 | sampctl | fs_1v08_27c | review_switch_to_driver | 0.6679 ns | at least 0 | met on the schematic |
@@ -105,7 +105,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | fs_1v08_27c | dac_driver_settling | 0.0005184 LSB | at most 0.1 | met on the schematic |
 | vxgen | fs_1v08_27c | vx_settling | 1.1471 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | fs_1v32_27c | binary_decision | 1.62713 ns | at most 50 | met |
-| tcmp | fs_1v32_27c | ternary_energy | 142.74 fJ | at most 150 | met |
+| tcmp | fs_1v32_27c | ternary_energy | 115.387 fJ | at most 150 | met |
 | dacarray | fs_1v32_27c | review_dac_weights | 0.0018 LSB | at most 0.05 | met on the schematic |
 | sampctl | fs_1v32_27c | review_top_to_switch | 2.876 ns | at least 2 | met on the schematic |
 | sampctl | fs_1v32_27c | review_switch_to_driver | 0.4813 ns | at least 0 | met on the schematic |
@@ -117,7 +117,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | fs_1v32_27c | dac_driver_settling | 0.000323047 LSB | at most 0.1 | met on the schematic |
 | vxgen | fs_1v32_27c | vx_settling | 1.0938 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | ss_bcs_1v08_m40c | binary_decision | 3.28895 ns | at most 50 | met |
-| tcmp | ss_bcs_1v08_m40c | ternary_energy | 82.4647 fJ | at most 150 | met |
+| tcmp | ss_bcs_1v08_m40c | ternary_energy | 67.8388 fJ | at most 150 | met |
 | dacarray | ss_bcs_1v08_m40c | review_dac_weights | 0.0038 LSB | at most 0.05 | met on the schematic |
 | sampctl | ss_bcs_1v08_m40c | review_top_to_switch | 3.6746 ns | at least 2 | met on the schematic |
 | sampctl | ss_bcs_1v08_m40c | review_switch_to_driver | 0.6023 ns | at least 0 | met on the schematic |
@@ -129,7 +129,7 @@ printed. CI does not run them. The benches are tcmp_energy, bcmp_delay, bpre_mem
 | dacdrv, dachold, ctlinv | ss_bcs_1v08_m40c | dac_driver_settling | 0.0003888 LSB | at most 0.1 | met on the schematic |
 | vxgen | ss_bcs_1v08_m40c | vx_settling | 1.5533 mV | at most 10 | met on the schematic |
 | bpre, blatch, cmpgate | ff_wcs_1v32_85c | binary_decision | 1.43356 ns | at most 50 | met |
-| tcmp | ff_wcs_1v32_85c | ternary_energy | 171.051 fJ | at most 150 | missed |
+| tcmp | ff_wcs_1v32_85c | ternary_energy | 140.098 fJ | at most 150 | met |
 | dacarray | ff_wcs_1v32_85c | review_dac_weights | 0.005 LSB | at most 0.05 | met on the schematic |
 | sampctl | ff_wcs_1v32_85c | review_top_to_switch | 3.3594 ns | at least 2 | met on the schematic |
 | sampctl | ff_wcs_1v32_85c | review_switch_to_driver | 0.4985 ns | at least 0 | met on the schematic |
