@@ -2,7 +2,7 @@
 
 whirladc is a 648-level, 200 kS/s hybrid radix-3/radix-2 SAR ADC on IHP SG13G2 for the housekeeping channel of a power-management chip, where it digitises rail voltages and sensed currents for under 12 uW. The input is differential, 2 V peak to peak around a 0.5 V common mode, and one LSB is 3.086 mV. A conversion takes ten cycles of a 2 MHz clock: one to sample, four ternary steps decided by two low-power comparators, and five binary steps decided by one low-noise comparator while the ternary pair is clock-gated off. The binary tail spans 32 levels where the ternary residue needs 8, so each ternary decision has 12 LSB of over-range, which the sequencer removes digitally.
 
-Every block exists on transistors, and the three comparators and their clock gating (tcmp, bpre, blatch, cmpgate) are drawn and simulated from their extracted netlists. The whole converter converts at every corner. The Python model of the converter and the sequencer's routed flow are not built yet.
+Every block exists on transistors, and the three comparators and their clock gating (tcmp, bpre, blatch, cmpgate) are drawn and simulated from their extracted netlists. The whole converter converts at every corner. A Python model of the converter takes its parameters from block runs at each corner and gives SNDR, linearity and the offset test, and the sequencer is placed and routed in the kit's stock OpenROAD flow. doc/datasheet.md is the user guide.
 
 ## Block diagram
 
@@ -99,17 +99,12 @@ The first cut's times were taken around `signoff sim` with three runs sharing th
 
 ## Quick start
 
-You need the tools below on PATH and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2.
+You need the tools below on PATH and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. Two commands do the whole job. The first builds everything and runs every check as CI does, and prints signoff/pending at the end. The second draws the datasheet's plots and writes its results table from that run:
 
-Convert the staircase at typical and print the codes:
+    bash .ci/run
+    make datasheet RUN="the CI run of commit ..."
 
-    make stair
-
-Run the tests (the unit tests, the co-simulation build, the layout and the kit-rule script, then `signoff run` on every configuration in signoff/, whole):
-
-    make test
-
-`make layout` draws the comparators into build/gds/ with the kit's PCells, and `make kit-rules` measures LU.b and the wide-line spacing on them. `make review` runs the design review's benches at their corners, `make seq-tb` runs the sequencer's logic bench and reset test alone, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md), which CI does not run.
+`make test` runs the tests alone (the unit tests, the co-simulation build, the layout and the kit-rule script, then `signoff run` on every configuration in signoff/, whole). `make model CORNER=fast` runs the model and its agreement with the staircase at one corner, and `make yield` the model's Monte Carlo yield of 1,000 dies at the fast corner, which took 15 minutes on two cores. `make stair` converts the staircase at typical and prints the codes. `make layout` draws the comparators into build/gds/ with the kit's PCells, and `make kit-rules` measures LU.b and the wide-line spacing on them. `make review` runs the design review's benches at their corners, `make seq-tb` and `make seq-flow` run the sequencer's logic bench and its flow alone, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md), which CI does not run.
 
 ## Tools
 
