@@ -46,15 +46,15 @@ def peer_comparators(p):
 
 
 def static_linearity(p, record):
-    """DNL and INL of a slow ramp with every noise source off."""
+    """Codes of a slow ramp with every noise source off, written to the record."""
     quiet = replace(p, thermal_noise=False,
                     upper=replace(p.upper, noise_v=0.0), lower=replace(p.lower, noise_v=0.0),
                     binary=replace(p.binary, noise_v=0.0))
-    inputs_lsb = np.arange(-326 * RAMP_PER_LSB, 326 * RAMP_PER_LSB) / RAMP_PER_LSB + 0.5 / RAMP_PER_LSB
+    inputs_lsb = np.arange(-340 * RAMP_PER_LSB, 340 * RAMP_PER_LSB) / RAMP_PER_LSB + 0.5 / RAMP_PER_LSB
     codes = Converter(WHIRLADC, quiet).convert(inputs_lsb * 2 * FULL_SCALE_V / WHIRLADC.levels,
                                                np.random.default_rng(NOISE_SEED))
     write_code_record(record, codes, inputs_lsb=inputs_lsb)
-    return linearity(inputs_lsb, codes, WHIRLADC.levels)
+    return inputs_lsb, codes
 
 
 def main():
@@ -92,18 +92,27 @@ def main():
     for name, value in peer_shifted.items():
         print(f"model: peer with the offset test, order {name}: {value:.2f} dB")
 
-    static = static_linearity(p, corner.folder / "ramp.rec")
+    # Report a ramp that misses codes at its ends as incomplete rather than stop, so that the
+    # SNDR of a badly broken converter is still printed.
+    inputs_lsb, codes = static_linearity(p, corner.folder / "ramp.rec")
+    try:
+        static = linearity(inputs_lsb, codes, WHIRLADC.levels)
+    except ValueError as error:
+        static = None
+        print(f"model: linearity not measured, {error}")
     print(f"model: worst offset order {worst}; linearity from a ramp of {RAMP_PER_LSB} "
           "conversions per LSB without noise")
 
     print(f"sndr_db = {sndr:.3f}")
     print(f"offset_drop_db = {sndr - shifted[worst]:.3f}")
     print(f"enob = {enob(sndr):.3f}")
-    print(f"dnl_lsb = {static['dnl_max']:.4f}")
-    print(f"inl_lsb = {static['inl_max']:.4f}")
-    print(f"offset_lsb = {static['offset_lsb']:.4f}")
-    print(f"gain_error_lsb = {static['gain_error_lsb']:.4f}")
-    print(f"missing_codes = {len(static['missing_codes'])}")
+    print(f"ramp_codes = {len(np.unique(codes))}")
+    if static is not None:
+        print(f"dnl_lsb = {static['dnl_max']:.4f}")
+        print(f"inl_lsb = {static['inl_max']:.4f}")
+        print(f"offset_lsb = {static['offset_lsb']:.4f}")
+        print(f"gain_error_lsb = {static['gain_error_lsb']:.4f}")
+        print(f"missing_codes = {len(static['missing_codes'])}")
     print(f"peer_sndr_db = {peer_sndr:.3f}")
     print(f"peer_offset_sndr_db = {peer_shifted[worst_order(peer_shifted)]:.3f}")
     print(f"peer_offset_drop_db = {peer_sndr - peer_shifted[worst_order(peer_shifted)]:.3f}")

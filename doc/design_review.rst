@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 and M2 while the converter model, the sequencer's flow and the datasheet were built. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 to M3 while the converter model, the sequencer's flow and the datasheet were built. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,8 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The logic bench never drove an input beyond full scale, so the code clamp was untested. A sequencer that clamped above 648 instead of 647 passed seq_tb with no failure.
      - seq_tb converts 48 inputs beyond -324 and +324 LSB with ternary errors of 12 LSB. The clamp at 648 now gives two failures.
      - ``seq_tb``, row ``sequencer_bench``; the planted fault ``seq_lsb_from_trial`` must fail it.
+   * - M3
+     - major
+     - The model bench stopped with an error when its static ramp missed code 0, so a converter with a broken sampling network printed no SNDR, and the planted fault ``bootsw_base_on_vss`` was not caught in the first CI run with the model.
+     - The bench prints sndr_db and offset_drop_db before the linearity, reports a ramp that cannot be measured in its log with the number of codes reached, and runs the ramp from -340 to +340 LSB. On the faulted copy it read 26.8 dB at typical.
+     - ``model``, row ``sndr``; the fault ``bootsw_base_on_vss``.
