@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - major
      - The locked rows implied 13 whole-converter staircases of about 15 minutes each, the whole CI budget.
      - ``conversion_corners`` takes two samples, so CI runs seven staircases. Each should take under 5 minutes of one core at slow.
-     - The measured run time of ``conv_stair`` at each corner is recorded in the README. It is above 5 minutes at every corner, which is listed in ``signoff/pending``, and the whole sign-off run took 24.5 minutes on 8 cores.
+     - The run time of ``conv_stair`` at each corner is recorded in the README. It is above 5 minutes at every corner, which is listed in ``signoff/pending``. The CI run of commit 0bbf930, with the model, agree and seq_flow benches and four planted faults, took 24.8 minutes on 8 cores.
    * - R6
      - minor
      - The staircase discarded its first conversion, while the rows judge conversions from power-up.
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - major
      - One staircase took 16.3 min at typical (gear at chgtol=1e-16, 64,600 time points) against 6.5 min at the default chgtol, and ``.tran 10n`` alone forced 5,580 points, so CI would pass its 30-minute aim once the agree staircases are added.
      - The chgtol was a blanket for stops at fast edges. The staircase now runs gear at the default chgtol with KLU, breaks the supply ramp every 10 ns (long steps across it stopped the run) and caps the step at 50 ns instead of 10 ns. trtol stays at 1, because 7 ran a third faster but moved codes by up to 6 LSB. This took one staircase from 20.3 min to 6.4 min of one core on the first drawn comparators. On the final cells the slowest staircase (fast, mismatch sample 2) takes 8.8 min of one core alone, above the 8 minutes, and three further attempts are recorded in the staircase note. The row stays open in ``signoff/pending``.
-     - The staircase CPU time of each corner and the CI wall time, recorded in the README.
+     - The staircase time of each corner and the CI wall time (24.8 minutes for commit 0bbf930), recorded in the README; ``conv_stair_runtime`` in ``signoff/pending``.
    * - F4
      - minor
      - conv_stair's operating point converged only by the transient fallback, and IBIAS was drawn while VDD was 0, which forward-biased the ibias pin to -0.4 V.

@@ -34,23 +34,27 @@ Every block exists on transistors, and the three comparators and their clock gat
 
 ## Results
 
-Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 2e079fb in a fresh clone, which ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The worst corner is given, and the full tables are in build/signoff/whirladc/spec/table.md and build/signoff/comparators/ after you run it.
+Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 0bbf930 in a fresh clone, which exited 0 after 1487 s (24.8 minutes) on 8 cores and printed signoff/pending. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
 
-whirladc.toml ended SIGNOFF OPEN with nothing open but the rows in signoff/pending. comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault caught.
+whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pending, and its three planted faults caught (t1_unit_dropped by review_dac_weights, bootsw_base_on_vss by sndr, seq_lsb_from_trial by sequencer_bench). comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault bpre_open_load caught.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| power (conv_stair) | at most 12 uW | 8.40 uW | typical | transistors, extracted comparators |
-| power_stretch | at most 6 uW | 8.40 uW (missed, stretch) | typical | transistors, extracted comparators |
+| power (conv_stair) | at most 12 uW | 8.38 uW | typical | transistors, extracted comparators |
+| power_stretch | at most 6 uW | 8.38 uW (missed, stretch) | typical | transistors, extracted comparators |
 | binary_decision (bcmp_delay) | at most 50 ns | 3.55 ns | slow | extracted |
-| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.16 mV | fast | extracted tcmp, mismatch |
+| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.52 mV | fast | extracted tcmp, mismatch |
 | binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.269 mV rms | fast | extracted |
-| ternary_energy (tcmp_energy) | at most 150 fJ | 115.4 fJ | typical | extracted |
+| ternary_energy (tcmp_energy) | at most 150 fJ | 92.8 fJ | typical | extracted |
+| sndr (model) | at least 54 dB | 56.38 dB | fast | model |
+| sndr_stretch | at least 55.5 dB | 56.38 dB (met, stretch) | fast | model |
+| offset_tolerance (model) | at most 1 dB | 0.093 dB | fast | model |
 | conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | transistors, sequencer co-simulated |
 | conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 1 LSB | typical sample 1 | transistors, mismatch |
+| model_agreement (agree) | at most 1 LSB | 0 LSB | every corner | model against transistors |
 | sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
-| sndr, offset_tolerance, model_agreement | | not measured | | the model is not built |
-| sequencer_route, setup, hold | | not measured | | the flow script is not written |
+| sequencer_route (seq_flow) | 0 violations | 0 | no corner | stock OpenROAD flow |
+| sequencer_setup, sequencer_hold (seq_flow, 5 % derate) | at least 0 ns | 3.61 ns, 0.129 ns | worst of slow and fast Liberty | routed, extracted parasitics |
 | review_dac_weights (R4) | at most 0.05 LSB | 0.005 LSB | slow | schematic netlist |
 | review_dac_match (R1) | at most 0.2 LSB | 0.093 LSB | fast | transistors |
 | review_ternary_settling (R3) | at most 0.3 LSB | 0.013 LSB | slow | transistors |
@@ -58,44 +62,42 @@ whirladc.toml ended SIGNOFF OPEN with nothing open but the rows in signoff/pendi
 | review_top_leakage (F1) | at most 0.25 LSB | 0.031 LSB | fast | transistors |
 | review_preamp_memory (F2) | at most 0.1 LSB | 0.0052 LSB | fast | extracted |
 | review_bcmp_offset (C1, no mismatch) | at most 0.5 mV | 0.33 mV | fast | extracted |
-| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.516 mV rms | fast | extracted |
+| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.531 mV rms | fast | extracted |
+| review_sampctl_stress (C3) | at most 1.32 V | 1.75 V (missed, in signoff/pending) | fast | transistors |
 | bootsw_ron | at most 500 ohm | 418 ohm | slow | transistors |
 | bootsw_thd | at most -70 dBc | -84.9 dBc | fast | transistors |
 | dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | transistors |
 | vx_settling | at most 10 mV | 5.28 mV | fast | transistors |
 
-The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical in CI, and at slow and fast in `signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 0` of the same cells. Mismatch sample 2 read every code exactly at every corner. Mismatch sample 1 read some codes one low, five of the ten at typical and nine at fast (646 for 647 and 99 for 100 at both), and every code exactly at slow. That is the binary comparator's offset in that sample.
+The model's radix-3 peer (six ternary steps, two comparators deciding every step, no over-range) reached 47.0 dB in the same runs, and 29.3 dB under the offset test, where whirladc lost at most 0.093 dB. The model's Monte Carlo of 1,000 dies at fast (`make yield`, run outside CI on the cells and converter replay of this commit) passed every die, with SNDR from 55.70 dB.
 
-The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run once outside CI). Of 120 rows, one was missed: tcmp's energy was 171 fJ at ff, 1.32 V, 85 C with the wcs passives, against the 150 fJ that the specification sets at typical. It is listed in signoff/pending.
+The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical, and the agree bench's own staircases read every code exactly at slow and fast too. Mismatch sample 2 read every code exactly at typical and slow, and every code one high at fast except 647. Mismatch sample 1 read eight of the ten codes one low at typical and slow, and three at fast. That is the binary comparator's offset in each sample.
 
-### Offset
-
-The converter's offset is set by the binary comparator, because the ternary comparators' offsets fall within the 12-LSB over-range and are removed by the sequencer. It is untrimmed. Without mismatch, bcmp_offset read a systematic input offset of -0.14 mV at typical, -0.10 mV at slow and -0.33 mV at fast, under 0.12 LSB. With mismatch the staircase shows the offset as codes read one low in sample 1 and none in sample 2. The spread of the binary comparator's offset over mismatch was not run.
+The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run outside CI on the cells of this run). All 120 rows were met.
 
 ### Drawn comparators
 
-| cell | area | wiring capacitance | picture |
-|---|---|---|---|
-| tcmp | 512 um2 | 43 fF | doc/layout_tcmp.png |
-| blatch | 478 um2 | 44 fF | doc/layout_blatch.png |
-| cmpgate | 492 um2 | 93 fF | doc/layout_cmpgate.png |
-| bpre | 9574 um2 | 1524 fF | doc/layout_bpre.png |
-
-layout/comparators.py draws the cells with the kit's PCells. Input pairs are common-centroid with dummies, each latch is mirror-symmetric about its input pair, and each of bpre's two 77 kohm loads is 40 rsil segments interleaved with the other's. Most of bpre's wiring capacitance is the poly of its loads, which the extraction counts as wiring while the kit's rsil model also places it at the resistor ends, so the extracted bpre is slower than the real one. In the same CI run `make kit-rules` found every part of N+ within 20 um of a substrate tie in all four cells, and no wide line with a parallel run above the rule's length, so the wide-line spacing rules had nothing to measure.
-
-### Staircase run time
-
-The CI figures above ran seven staircases (typical without mismatch, and two mismatch samples at each corner). Their CPU time was measured by rerunning the seven decks of one sign-off run from their run folders under /usr/bin/time, seven at a time on the 8-core machine, and the slowest was also run alone.
-
-| conv_stair | first cut (gear, chgtol=1e-16, 10 ns step cap) | now (gear, default chgtol, KLU, 50 ns step cap) |
+| cell | area | picture |
 |---|---|---|
-| typical | 15.0 min | 8.4 min |
-| typical, samples 1 and 2 | | 8.2 and 8.3 min |
-| slow, samples 1 and 2 | 15.4 min (without mismatch) | 8.1 and 8.2 min |
-| fast, samples 1 and 2 | 14.9 min (without mismatch) | 8.5 and 8.7 min |
-| fast, sample 2, alone | | 8.8 min |
+| tcmp | 525 um2 | doc/layout_tcmp.png |
+| blatch | 478 um2 | doc/layout_blatch.png |
+| cmpgate | 492 um2 | doc/layout_cmpgate.png |
+| bpre | 9574 um2 | doc/layout_bpre.png |
 
-The first cut's times were taken around `signoff sim` with three runs sharing the machine, on the first cut's comparators. The other times come from the reruns described above, not from the CI run. The slowest staircase is above the 8 minutes of one core that the review set, and this is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md). In that CI run the checks of whirladc.toml took 993 s (16.5 min) of wall time on 8 cores, those of comparators.toml 46 s, and the whole of `bash .ci/run`, from the package check to the pending list, 1050 s (17.5 min).
+layout/comparators.py draws the cells with the kit's PCells. Input pairs are common-centroid with dummies, each latch is mirror-symmetric about its input pair, and each of bpre's two 77 kohm loads is 40 rsil segments interleaved with the other's. Most of bpre's wiring capacitance is the poly of its loads, which the extraction counts as wiring while the kit's rsil model also places it at the resistor ends, so the extracted bpre is slower than the real one. `make kit-rules` in the same CI run found every part of N+ within 20 um of a substrate tie in all four cells, and no wide line with a parallel run above the rule's length, so the wide-line spacing rules had nothing to measure.
+
+### Run time
+
+In this CI run the checks of whirladc.toml took 1114 s for the rows and 317 s for the faults, those of comparators.toml about 30 s, and the whole of `bash .ci/run` 1487 s (24.8 minutes), under the 30-minute aim. The benches ran side by side on 8 cores, so their wall times below are longer than one core alone would take.
+
+| bench | typical | slow | fast |
+|---|---|---|---|
+| conv_stair, no mismatch | 558 s | | |
+| conv_stair, samples 1 and 2 | 557 and 566 s | 557 and 512 s | 580 and 569 s |
+| agree (its own staircase beside the block runs) | 568 s | 503 s | 511 s |
+| model (block runs on two workers, then the replay) | 204 s | 206 s | 195 s |
+
+The slowest staircase alone took 8.8 minutes of one core in the last measurement (fast, mismatch sample 2, before the tcmp change of this run), above the 8 minutes that the review set. This is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md).
 
 ## Quick start
 

@@ -1,0 +1,195 @@
+# whirladc datasheet
+
+whirladc is a 648-level (9.3-bit), 200 kS/s successive-approximation ADC for the housekeeping channel of a power-management chip on IHP SG13G2. It digitises rail voltages and sensed currents from a differential input of 2 V peak to peak for under 12 uW. Its search is hybrid: two low-power comparators decide four ternary steps of widths 216, 72, 24 and 8 LSB, then one low-noise comparator decides five binary steps while the ternary pair is clock-gated off. The binary tail spans 32 levels where the ternary residue needs 8, so every ternary decision has 12 LSB (37 mV at the input) of over-range. The sequencer removes it digitally, which is what lets the ternary comparators be small and their offsets untrimmed.
+
+## Block diagram
+
+```
+ vinp, vinn ─┬─> bootsw x4 ──> DAC A (P, N halves) ── top A ──┬─> TCMP1 ──────────── d1 ─┐
+             │                                               └─> bpre ─> blatch ─── db ─┤
+             └──────────────> DAC B (P, N halves) ── top B ────> TCMP2 ──────────── d2 ─┤
+ vref ──────> vxgen ── vx ──> sampctl (top-plate switches, ordered sampling phases)      │
+ clk ───────> cmpgate ── clk_t, clk_b, pre_en                                            │
+ ibias ─────> bpre mirror                                                                │
+                 ^  samp, en_t, en_b, en_p, DAC A (22 bits), DAC B (16 bits)             │
+                 └────────────── sequencer (whirladc_seq) <──────────────────────────────┘
+```
+
+DAC A serves the upper ternary comparator (TCMP1) and the binary comparator (bpre and blatch, together BCMP). DAC B serves the lower ternary comparator (TCMP2). Both DACs sample the input on their bottom plates through bootstrapped switches while their top plates sit at VX = VREF/2.
+
+## Pins
+
+The analog core (whirladc_core) and the sequencer (whirladc_seq) are delivered as two blocks. The sequencer's cells drive the core's control pins directly.
+
+| pin | block | direction | function |
+|---|---|---|---|
+| vinp, vinn | core | in | differential input, 0 to 1 V each around a 0.5 V common mode |
+| vref | core | in | 1.0 V reference |
+| ibias | core | in | 0.5 uA bias current, drawn out of the pin |
+| clk | core, sequencer | in | 2 MHz clock, 50 % duty |
+| vdd, vss | core | supply | analog supply, 1.08 to 1.32 V |
+| samp, en_t, en_b, en_p | sequencer to core | | sampling phase and the enables of TCMP1/TCMP2, BCMP and the preamplifier |
+| at0..at15, ab0..ab5 | sequencer to core | | DAC A's ternary quarters and binary bits (B1d, B1, B2, B4, B8, B16) |
+| bt0..bt15 | sequencer to core | | DAC B's ternary quarters |
+| d1, d2, db | core to sequencer | | decisions of TCMP1, TCMP2 and BCMP |
+| rst_n | sequencer | in | asynchronous reset, low active |
+| code[9:0] | sequencer | out | output code, 0 to 647 |
+| valid | sequencer | out | code valid |
+| vdd_dig | sequencer | supply | logic supply of sg13g2_stdcell |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| VREF | | 1.0 | | V |
+| input common mode | | 0.5 | | V |
+| differential full scale | -1.0 | | 1.0 | V |
+| clock | | 2 | | MHz |
+| IBIAS | | 0.5 | | uA |
+
+The reference, clock and bias come from outside through a source impedance (50 ohm for VREF and the clock in the staircase bench). The sign-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), and doc/crossings.md gives each block's shortest bench at the crossings of these ranges.
+
+## Timing
+
+A conversion takes ten clock cycles, 5 us. The sequencer changes its outputs on the falling edge. The DACs settle while the clock is low, and the enabled comparators decide while it is high.
+
+| cycle | what happens |
+|---|---|
+| 0 | samp is high: both DACs track the input, and the held capacitors take their start states |
+| 1 to 4 | samp falls at the start of cycle 1 and the input is held; TCMP1 and TCMP2 decide one ternary step each cycle |
+| 5 to 9 | the preamplifier is on, and BCMP decides the binary steps of 16, 8, 4, 2 and 1 LSB |
+| 0 of the next conversion | code[9:0] holds the result, and valid is high |
+
+After the supplies rise, hold rst_n low for ten clock cycles, during which VX settles within 10 mV of VREF/2. In reset, samp and every comparator enable are low. The first conversion starts at the first falling edge after rst_n rises, and it is valid.
+
+## Transfer function
+
+With x = (vinp - vinn)/LSB and LSB = 2 V/648 = 3.086 mV, an ideal whirladc gives code = floor(x + 324), clamped to 0 and 647. Inputs beyond full scale give 0 or 647.
+
+The converter's offset is set by BCMP, because the ternary comparators' offsets fall within the over-range. It is untrimmed. The gain is set by VREF, since the input and the DAC steps share one capacitor array.
+
+| figure | typical | slow | fast | from |
+|---|---|---|---|---|
+| BCMP offset without mismatch | -0.14 mV (-0.05 LSB) | -0.10 mV (-0.03 LSB) | -0.33 mV (-0.11 LSB) | bcmp_offset, extracted |
+| converter offset of the model's die | -2.20 LSB | -2.07 LSB | -2.70 LSB | model, BCMP mismatch seed 103 (-6.5 mV at typical) |
+| gain error of the model's die | 0.02 LSB | 0.00 LSB | 0.52 LSB | model, end points of a noiseless ramp |
+
+The BCMP offset spread is 2.67 mV (sigma of 10 trim searches with mismatch at fast, from `make yield`), about 0.9 LSB at the input, so expect the converter's offset within about 2.6 LSB (3 sigma). The model's die drew a large BCMP offset, about 2.4 times that spread, which is why its offset is above 2 LSB. The staircase on transistors shows the same thing: mismatch sample 1 reads some codes one low.
+
+## Results
+
+The table below gives every row of the specification and of this project's design review, with its limit, the figure at each corner and the run that made it. Figures marked model come from the Python model of the converter (model/), whose parameters are taken from block runs at the same corner. Transistor figures come from ngspice with every analog block as transistors, where the comparators (tcmp, bpre, blatch, cmpgate) are their extracted netlists and the other blocks their schematics with estimated wire loads.
+
+<!-- results: generated by tools/datasheet_table.py; edit the generator, not this table -->
+
+From the CI run of commit 0bbf930 (`bash .ci/run` in a fresh clone, exit 0 in 1487 s). A blank corner has no run of that row there; rows with mismatch samples give the statistic over the samples in the last column only.
+
+| Row | Limit | typical | slow | fast | Worst, as signoff gives it | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| power | at most 12 uW | 8.3751 |  |  | 8.3751 uW (at most 12) at typical (met) | transistors with extracted comparators | conv_stair |
+| power_stretch (stretch) | at most 6 uW | 8.3751 |  |  | 8.3751 uW (at most 6) at typical (missed) | stretch goal | conv_stair |
+| binary_decision | at most 50 ns |  | 3.54699 |  | 3.54699 ns (at most 50) at slow (met) | extracted | bcmp_delay |
+| ternary_offset | at most 10 mV |  |  |  | 4.520303 mV (at most 10) at fast, sigma of 30 samples; 3 values from 4.491 to 4.5203 (met) | mismatch | tcmp_offset |
+| binary_noise | at most 0.5 mV rms | 0.207675 | 0.171459 | 0.269106 | 0.269106 mV rms (at most 0.5) at fast temp=85; 3 values from 0.17146 to 0.26911 (met) | extracted | bcmp_noise |
+| ternary_energy | at most 150 fJ | 92.8381 |  |  | 92.8381 fJ (at most 150) at typical (met) | extracted | tcmp_energy |
+| sndr | at least 54 dB | 56.704 | 56.815 | 56.382 | 56.382 dB (at least 54) at fast; 3 values from 56.382 to 56.815 (met) | model | model |
+| sndr_stretch (stretch) | at least 55.5 dB | 56.704 | 56.815 | 56.382 | 56.382 dB (at least 55.5) at fast; 3 values from 56.382 to 56.815 (met) | stretch goal | model |
+| offset_tolerance | at most 1 dB | 0.020 | 0.019 | 0.093 | 0.093 dB (at most 1) at fast; 3 values from 0.019 to 0.093 (met) | model | model |
+| conversion_typical | at most 1 LSB | 0 |  |  | 0 LSB (at most 1) at typical (met) | transistors with the sequencer co-simulated | conv_stair |
+| conversion_corners | at most 4 LSB |  |  |  | 1 LSB (at most 4) at typical sample 1; 6 values from 0 to 1 (met) | transistors with the sequencer co-simulated | conv_stair |
+| model_agreement | at most 1 LSB | 0 | 0 | 0 | 0 LSB (at most 1) at typical; 3 values from 0 to 0 (met) | model against transistors | agree |
+| sequencer_bench | at most 0 | 0 |  |  | 0 (at most 0) at typical (met) | self-checking bench around the converter model | seq_tb |
+| sequencer_reset | at most 0 | 0 |  |  | 0 (at most 0) at typical (met) | outputs still unknown after reset in Icarus | seq_tb |
+| sequencer_route | at most 0 | 0 |  |  | 0 (at most 0) at typical (met) | detailed-routing violations of the sequencer in the kit's stock OpenROAD flow | seq_flow |
+| sequencer_setup | at least 0 ns | 3.6105 |  |  | 3.6105 ns (at least 0) at typical (met) | worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | seq_flow |
+| sequencer_hold | at least 0 ns | 0.1286 |  |  | 0.1286 ns (at least 0) at typical (met) | worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | seq_flow |
+| review_dac_weights | at most 0.05 LSB | 0.0018 | 0.0050 | 0.0038 | 0.005 LSB (at most 0.05) at slow; 3 values from 0.0018 to 0.005 (met) | schematic netlist | dac_weights |
+| review_dac_match | at most 0.2 LSB | 0.00703969 | 0.00205443 | 0.0929555 | 0.0929555 LSB (at most 0.2) at fast; 3 values from 0.0020544 to 0.092955 (met) | transistors | dac_match |
+| review_ternary_settling | at most 0.3 LSB |  | 0.0126117 |  | 0.0126117 LSB (at most 0.3) at slow (met) | transistors | dac_match |
+| review_top_to_switch | at least 2 ns |  | 3.6766 | 3.3584 | 3.3584 ns (at least 2) at fast; 2 values from 3.3584 to 3.6766 (met) | transistors | sampctl_edges |
+| review_switch_to_driver | at least 0 ns |  | 0.5973 | 0.5015 | 0.5015 ns (at least 0) at fast; 2 values from 0.5015 to 0.5973 (met) | transistors | sampctl_edges |
+| review_driver_to_switch | at least 0 ns |  | 0.74721 | 0.41067 | 0.41067 ns (at least 0) at fast; 2 values from 0.41067 to 0.74721 (met) | transistors | sampctl_edges |
+| review_switch_to_top | at least 0 ns |  | 0.32409 | 0.19137 | 0.19137 ns (at least 0) at fast; 2 values from 0.19137 to 0.32409 (met) | transistors | sampctl_edges |
+| review_top_leakage | at most 0.25 LSB | 0.00293999 | 0.00271309 | 0.0313083 | 0.0313083 LSB (at most 0.25) at fast; 3 values from 0.0027131 to 0.031308 (met) | transistors | sampctl_leak |
+| review_preamp_memory | at most 0.1 LSB | 0.00510701 | 0.00457344 | 0.00515909 | 0.00515909 LSB (at most 0.1) at fast; 3 values from 0.0045734 to 0.0051591 (met) | transistors | bpre_memory |
+| review_bcmp_offset | at most 0.5 mV | 0.136719 | 0.097656 | 0.332031 | 0.332031 mV (at most 0.5) at fast; 3 values from 0.097656 to 0.33203 (met) | extracted | bcmp_offset |
+| review_tcmp_noise | at most 0.6 mV rms | 0.435611 | 0.262646 | 0.531244 | 0.531244 mV rms (at most 0.6) at fast; 3 values from 0.26265 to 0.53124 (met) | extracted | tcmp_noise |
+| bootsw_ron | at most 500 ohm |  | 418.219 |  | 418.219 ohm (at most 500) at slow (met) | transistors | bootsw_ron |
+| bootsw_thd | at most -70 dBc | -104.747 | -98.2661 | -84.8883 | -84.8883 dBc (at most -70) at fast; 3 values from -104.75 to -84.888 (met) | transistors | bootsw_thd |
+| dac_driver_settling | at most 0.1 LSB |  | 0.0003888 |  | 0.0003888 LSB (at most 0.1) at slow (met) | transistors | dacdrv_settle |
+| vx_settling | at most 10 mV | 1.0518 | 2.2238 | 5.2788 | 5.2788 mV (at most 10) at fast; 3 values from 1.0518 to 5.2788 (met) | transistors | vxgen_settle |
+| review_sampctl_stress | at most 1.32 V | 1.63786 | 1.52456 | 1.75157 | 1.75157 V (at most 1.32) at fast; 3 values from 1.5246 to 1.7516, 3 outside (missed) | transistors | sampctl_stress |
+
+<!-- end of results -->
+
+The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory and the sampling network's distortion from a -1 dBFS sine at 100 kHz. The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs the staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise, and every code agreed exactly.
+
+### Spectrum
+
+![Spectrum at -1 dBFS](spectrum.png)
+
+The spectrum is the model's 4096 conversions of a 98.97 kHz sine at -1 dBFS at the fast corner, where SNDR is lowest (56.4 dB, ENOB 9.07). The largest spur, at 97 kHz, is the third harmonic of the sampling network folded back, about 76 dB below full scale (SFDR 75.4 dB).
+
+### Linearity
+
+![DNL and INL](linearity.png)
+
+DNL and INL are measured from a noiseless ramp of 64 conversions per LSB on the model's die at the fast corner, with INL against the end-point line. DNL stays within 0.1 LSB and INL within 0.21 LSB at every corner, and no code is missing. They carry the capacitor mismatch of the die (seed 104) and the drivers' settling residue, but no noise.
+
+### SNDR against input level
+
+![SNDR against input level](sndr_level.png)
+
+The model's die at fast, with the -1 dBFS record's noise seed. At 0 dBFS the sine clips, because the die's offset of -2.7 LSB moves it past code 0. Below about -50 dBFS the signal is under a few LSB, and quantisation harmonics dominate.
+
+### Offset tolerance against a conventional radix-3 SAR
+
+![Offset test](offset_peer.png)
+
+The peer is a conventional radix-3 SAR of 729 levels (six ternary steps, two comparators deciding every step, no over-range), replayed by the same code with the same capacitance per half in ideal ratios and the same comparator offsets, with BCMP's noise. Without the offset test it reaches only about 47 dB, because the ternary comparators' random offsets (a few mV) already bend its transfer curve. With the ternary offsets at +30 mV and -30 mV from BCMP, whirladc loses at most 0.09 dB (fast) while the peer falls to 29.3 dB at every corner. whirladc holds until the offsets exceed its over-range of about 35 mV at the comparator.
+
+## Power
+
+The power row covers the analog supply, the reference and the bias current at 200 kS/s, 1.2 V, 27 C and typical, with the sequencer excluded. The staircase measures the supplies as a whole, and the split of the analog supply comes from block runs at typical.
+
+| part | power | from |
+|---|---|---|
+| analog supply (vdd), every block | 7.22 uW | conv_stair |
+| of which bpre and blatch, enabled in 5 of 10 cycles | 6.26 uW | bpre_memory: 12.52 uW while enabled, with the mirror's 0.5 uA |
+| of which TCMP1 and TCMP2 | 0.15 uW | tcmp_energy: 92.8 fJ a decision, 8 decisions a conversion |
+| of which the drivers, switch gates, sampctl, vxgen, cmpgate, control inverters and leakage | 0.81 uW | the difference |
+| reference (DAC switching) | 0.55 uW | conv_stair |
+| IBIAS at VDD, counted by the bench | 0.60 uW | conv_stair |
+| total | 8.38 uW | power |
+
+The preamplifier's tail is three quarters of the total, so the 6 uW stretch goal needs a smaller tail, which the preamplifier's memory and noise rows bound.
+
+## Monte Carlo yield
+
+`make yield` replays 1,000 dies at the fast corner, where the model's SNDR is lowest. Each die draws every capacitor unit from the kit's sigma and the offsets of TCMP1, TCMP2 and BCMP from the spread of trim searches with fixed mismatch seeds (30 seeds of tcmp_offset gave 4.42 mV, 10 seeds of bcmp_offset 2.67 mV), added to the corner's systematic offsets. A die passes when its SNDR is at least 54 dB and the offset test costs it at most 1 dB.
+
+| dies | passed | yield | 95 % lower bound | SNDR, lowest | SNDR, median | offset test, largest drop |
+|---|---|---|---|---|---|---|
+| 1,000 | 1,000 | 100 % | 99.7 % | 55.70 dB | 56.41 dB | 0.20 dB |
+
+These figures come from `make yield`, run on a working tree whose cells and converter replay are those of commit 0bbf930, the commit of the CI run below. It took 16.7 minutes on two cores.
+
+![SNDR over 1,000 dies](yield.png)
+
+## Drawn comparators
+
+The comparators and their clock gating are drawn by layout/comparators.py with the kit's PCells, with common-centroid input pairs and dummies, and every row on them is judged on their extracted netlists.
+
+| tcmp | blatch | cmpgate | bpre |
+|---|---|---|---|
+| ![tcmp](layout_tcmp.png) | ![blatch](layout_blatch.png) | ![cmpgate](layout_cmpgate.png) | ![bpre](layout_bpre.png) |
+
+## Known limits
+
+- The sampling logic stresses its own devices beyond the supply range. sampctl_stress reads 1.75 V at fast against 1.32 V, 1.50 V of it from the kicked gate rail of the open top-plate switches and the rest from edge overshoots of the phase logic. The row review_sampctl_stress is open in signoff/pending.
+- The staircase on transistors takes more than 8 minutes of one core at every corner, which is open in signoff/pending.
+- The model leaves out the comparators' input capacitance and the wiring on the top plates (under 2 % of a half), so it understates the comparator errors at the input by up to 2 %. It also leaves out the ripple of VX and VREF, the charge injection of the top-plate switches (a common offset of both DACs) and any mismatch of the two halves' sampling distortion.
+- Settling is modelled as one residue fraction for every bottom plate, taken from the largest capacitor's driver, and the preamplifier's memory as one fraction of the previous input, taken from an 8-LSB step.
+- Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis.
