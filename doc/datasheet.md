@@ -58,7 +58,7 @@ A conversion takes ten clock cycles, 5 us. The sequencer changes its outputs on 
 | cycle | what happens |
 |---|---|
 | 0 | samp is high: both DACs track the input, and the held capacitors take their start states |
-| 1 to 4 | samp falls at the start of cycle 1 and the input is held; TCMP1 and TCMP2 decide one ternary step each cycle |
+| 1 to 4 | samp falls at the start of cycle 1 and the input is held, then TCMP1 and TCMP2 decide one ternary step each cycle |
 | 5 to 9 | the preamplifier is on, and BCMP decides the binary steps of 16, 8, 4, 2 and 1 LSB |
 | 0 of the next conversion | code[9:0] holds the result, and valid is high |
 
@@ -125,6 +125,8 @@ From the CI run of commit 0bbf930 (`bash .ci/run` in a fresh clone, exit 0 in 14
 <!-- end of results -->
 
 The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory and the sampling network's distortion from a -1 dBFS sine at 100 kHz. The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs the staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise, and every code agreed exactly.
+
+tools/plots.py (`make plots`) draws the plots below from the model runs of the same CI run, at the corner with the lowest SNDR, and the yield plot from `make yield`. tools/datasheet_table.py writes the table above.
 
 ### Spectrum
 
