@@ -2,7 +2,6 @@
 """Model codes against the transistor staircase at one corner."""
 
 import re
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.blocks import FIGURE, BlockError, Corner, bench_deck, parameters  # noqa: E402
+from model.blocks import BlockError, Corner, bench_deck, parameters, run_deck  # noqa: E402
 from model.converter import WHIRLADC, Converter  # noqa: E402
 from model.search import centre_of_code  # noqa: E402
 
@@ -26,25 +25,16 @@ def staircase_codes(deck_text):
     return [int(value) for value in match.group(1).split()]
 
 
-def run_staircase(corner, result):
+def run_staircase(corner, names, result):
     """The whole converter on transistors with the co-simulated sequencer, in its own folder."""
-    folder = corner.folder / "staircase"
-    folder.mkdir(parents=True, exist_ok=True)
     deck = bench_deck(corner, "conv_stair", corner.header)
     title, body = deck.split("\n", 1)
     pdk = corner.models.parents[3]
-    (folder / "run.sp").write_text(f"{title}\n.include {pdk / STDCELLS}\n{body}")
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    printed = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    result["status"] = status
-    result["printed"] = printed
-    result["log"] = folder / "run.log"
+    try:
+        result["printed"] = run_deck(corner.folder / "staircase",
+                                     f"{title}\n.include {pdk / STDCELLS}\n{body}", names)
+    except BlockError as error:
+        result["error"] = error
 
 
 def main():
@@ -57,8 +47,9 @@ def main():
 
     # run the staircase beside the block runs
     print(f"agree: corner {corner.name}, staircase of {len(expected)} codes on transistors", flush=True)
+    names = [f"code_{step}" for step in range(len(expected))]
     stair = {}
-    worker = threading.Thread(target=run_staircase, args=(corner, stair))
+    worker = threading.Thread(target=run_staircase, args=(corner, names, stair))
     worker.start()
     try:
         p = parameters(corner, WHIRLADC.elements(), mismatch=False, noise=False, workers=1)
@@ -71,12 +62,10 @@ def main():
         print(f"agree: parameter {name} from {text}")
 
     # read the transistor codes; a missing one fails the bench
-    printed = stair["printed"]
-    names = [f"code_{step}" for step in range(len(expected))]
-    if stair["status"] != 0 or any(name not in printed for name in names):
-        print(f"agree: the staircase failed (exit {stair['status']}); see {stair['log']}", file=sys.stderr)
+    if "error" in stair:
+        print(f"agree: the staircase failed, {stair['error']}", file=sys.stderr)
         return 1
-    transistor = np.array([int(printed[name]) for name in names])
+    transistor = np.array([int(stair["printed"][name]) for name in names])
 
     # the model on the same inputs
     v_in = np.array([centre_of_code(code) for code in expected]) * 2 / WHIRLADC.levels

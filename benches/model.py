@@ -37,14 +37,6 @@ def converter_sndr(plan, p, v_in, signal_bin, record=None):
     return sndr_db(codes, signal_bin)
 
 
-def peer_comparators(p):
-    """The peer's two comparators carry the ternary offsets and the binary comparator's noise."""
-    peer = peer_parameters(p)
-    peer.upper = replace(p.upper, noise_v=p.binary.noise_v, metastable_v=p.binary.metastable_v)
-    peer.lower = replace(p.lower, noise_v=p.binary.noise_v, metastable_v=p.binary.metastable_v)
-    return peer
-
-
 def static_linearity(p, record):
     """Codes of a slow ramp with every noise source off, written to the record."""
     quiet = replace(p, thermal_noise=False,
@@ -85,7 +77,7 @@ def main():
         print(f"model: whirladc with the offset test, order {name}: {value:.2f} dB")
 
     # the peer under the same offsets
-    peer = peer_comparators(p)
+    peer = peer_parameters(p)
     peer_sndr = converter_sndr(PEER, peer, v_in, signal_bin)
     peer_shifted = {name: converter_sndr(PEER, q, v_in, signal_bin)
                     for name, q in offset_test(peer, TEST_OFFSET_V).items()}
@@ -114,8 +106,9 @@ def main():
         print(f"gain_error_lsb = {static['gain_error_lsb']:.4f}")
         print(f"missing_codes = {len(static['missing_codes'])}")
     print(f"peer_sndr_db = {peer_sndr:.3f}")
-    print(f"peer_offset_sndr_db = {peer_shifted[worst_order(peer_shifted)]:.3f}")
-    print(f"peer_offset_drop_db = {peer_sndr - peer_shifted[worst_order(peer_shifted)]:.3f}")
+    peer_worst = peer_shifted[worst_order(peer_shifted)]
+    print(f"peer_offset_sndr_db = {peer_worst:.3f}")
+    print(f"peer_offset_drop_db = {peer_sndr - peer_worst:.3f}")
     return 0
 
 

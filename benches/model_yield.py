@@ -12,7 +12,7 @@ from scipy.stats import beta
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import capacitors  # noqa: E402
-from model.blocks import BlockError, Corner, bench_deck, parameters, run_deck  # noqa: E402
+from model.blocks import BlockError, Corner, bench_deck, dac_capacitors, parameters, run_deck  # noqa: E402
 from model.converter import WHIRLADC, Converter, offset_test, worst_order  # noqa: E402
 from model.metrics import coherent_bin, sndr_db  # noqa: E402
 
@@ -40,12 +40,7 @@ def offset_spread(corner, bench, seeds, workers=2):
 def die(nominal, found, area, edge, spread, rng):
     """One die: every capacitor unit and the three comparator offsets drawn afresh."""
     p = replace(nominal)
-    p.capacitors = {}
-    for dac in ("a", "b"):
-        p.capacitors[dac] = {}
-        for half in ("p", "n"):
-            nodes = capacitors.node_capacitances(found, area, edge, rng)
-            p.capacitors[dac][half] = np.array([nodes[name] for name, _, _, _ in WHIRLADC.elements()])
+    p.capacitors = dac_capacitors(found, area, edge, WHIRLADC.elements(), rng)
     ternary_sigma, binary_sigma = spread
     p.upper = replace(p.upper, offset_v=p.upper.offset_v + ternary_sigma * rng.standard_normal())
     p.lower = replace(p.lower, offset_v=p.lower.offset_v + ternary_sigma * rng.standard_normal())

@@ -179,10 +179,8 @@ def distortion_fit(path, vcm):
     return a2 / a1, a3 / a1
 
 
-def dac_capacitors(corner, plan_elements, rng):
+def dac_capacitors(found, area, edge, plan_elements, rng):
     """Four halves' capacitances in element order, each unit with its own draw when rng is set."""
-    area, edge = capacitors.kit_constants(corner.header, corner.models)
-    found = capacitors.units(corner.netlist_text)
     result = {}
     for dac in ("a", "b"):
         result[dac] = {}
@@ -207,7 +205,8 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 
     # capacitors from the netlist, with the kit's sigma for each unit
     rng = np.random.default_rng(SEED_CAPACITORS) if mismatch else None
-    p.capacitors = dac_capacitors(corner, plan_elements, rng)
+    area, edge = capacitors.kit_constants(corner.header, corner.models)
+    p.capacitors = dac_capacitors(capacitors.units(corner.netlist_text), area, edge, plan_elements, rng)
     source["capacitors"] = (f"{corner.netlist.name}: cap_cmim units with the kit's area and edge "
                             + (f"terms, unit sigma 1 %/sqrt(area), seed {SEED_CAPACITORS}"
                                if mismatch else "terms, no mismatch"))

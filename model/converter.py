@@ -244,8 +244,12 @@ class Converter:
 
 def peer_parameters(parameters):
     """The peer's capacitors: each of whirladc's halves split in ideal radix-3 ratios, without
-    mismatch, so that the peer loses SNDR only to its comparators."""
+    mismatch, so that the peer loses SNDR only to its comparators. Both comparators keep the
+    ternary offsets and take the binary comparator's noise and decision time."""
     peer = Parameters(**{key: value for key, value in parameters.__dict__.items()})
+    binary = parameters.binary
+    peer.upper = replace(parameters.upper, noise_v=binary.noise_v, metastable_v=binary.metastable_v)
+    peer.lower = replace(parameters.lower, noise_v=binary.noise_v, metastable_v=binary.metastable_v)
     weights = np.array([n for _, n, _, _ in PEER.elements()], dtype=float)
     peer.capacitors = {}
     for dac in ("a", "b"):

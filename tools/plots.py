@@ -3,7 +3,6 @@
 
 import re
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -102,8 +101,6 @@ def plot_level(p, corner, out):
 def plot_peer(p, corner, out):
     signal_bin, _ = coherent_bin(SAMPLES, RATE_HZ, 99e3)
     peer = peer_parameters(p)
-    peer.upper = replace(p.upper, noise_v=p.binary.noise_v, metastable_v=p.binary.metastable_v)
-    peer.lower = replace(p.lower, noise_v=p.binary.noise_v, metastable_v=p.binary.metastable_v)
     offsets_mv = np.arange(0, 51, 5)
     curves = {}
     for plan, parameters in ((WHIRLADC, p), (PEER, peer)):
