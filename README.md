@@ -34,7 +34,7 @@ Every block exists on transistors, and the three comparators and their clock gat
 
 ## Results
 
-Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 0bbf930 in a fresh clone, which exited 0 after 1487 s (24.8 minutes) on 8 cores and printed signoff/pending. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
+Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 0bbf930 in a fresh clone, which exited 0 after 1487 s (24.8 minutes) on 8 cores and printed signoff/pending. A later `bash .ci/run` of commit ec8d2df, which only shares code between the model benches, exited 0 after 1439 s (24.0 minutes) and printed the same figures. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
 
 whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pending, and its three planted faults caught (t1_unit_dropped by review_dac_weights, bootsw_base_on_vss by sndr, seq_lsb_from_trial by sequencer_bench). comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault bpre_open_load caught.
 

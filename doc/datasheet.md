@@ -154,7 +154,7 @@ The peer is a conventional radix-3 SAR of 729 levels (six ternary steps, two com
 
 ## Power
 
-The power row covers the analog supply, the reference and the bias current at 200 kS/s, 1.2 V, 27 C and typical, with the sequencer excluded. The staircase measures the supplies as a whole, and the split of the analog supply comes from block runs at typical.
+The power row covers the analog supply, the reference and the bias current at 200 kS/s, 1.2 V, 27 C and typical, with the sequencer excluded. The staircase measures the supplies as a whole, and the split of the analog supply comes from block runs at typical. Every figure below is from the CI run of commit 0bbf930, and the CI run of ec8d2df printed the same.
 
 | part | power | from |
 |---|---|---|
