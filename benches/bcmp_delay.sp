@@ -64,7 +64,7 @@ meas tran qgate integ vddg#branch from=500n to=1500n
 let full_ok = (out_full lt half) * (out_step gt half) * (clkt_max lt 0.1)
 if full_ok = 0
   echo "bcmp_delay: wrong decision or clk_t leaked"
-  print missing_delay_vector
+  quit 1
 end
 let delay_ns = delay*1e9
 let gain_mv = (vprep - vpren)*1e3

@@ -110,7 +110,7 @@ while k < length(time)
 end
 if tend le tedge
   echo "bcmp_noise: end of integration not found"
-  print missing_tend_vector
+  quit 1
 end
 let tint = tend - tedge
 meas tran iint avg ipair from=tedge to=tend
@@ -152,7 +152,7 @@ while k < length(sweep)
 end
 if pick lt 0
   echo "bcmp_noise: no saturated drain level found"
-  print missing_hold_vector
+  quit 1
 end
 let hold_v = pick
 echo "hold_v = $&hold_v"

@@ -59,7 +59,7 @@ meas tran dec_hi find v(outp) at=290n
 let ends_ok = (dec_hi gt 0.6) * ($dec_lo lt 0.6)
 if ends_ok = 0
   echo "bcmp_offset: threshold outside +-20 mV"
-  print missing_offset_vector
+  quit 1
 end
 
 * bisect to 0.02 mV in 10 steps
@@ -85,6 +85,12 @@ while $step < 10
 end
 
 let offset = ($lo + $hi)/2*1e3
+* stop on a search that ended at its range limit
+let edge = 0.02 - 0.04/1024
+if abs(($lo + $hi)/2) gt edge
+  echo "bcmp_offset: search ended at $&offset mV, the end of its range"
+  quit 1
+end
 let offset_abs = abs(offset)
 echo "offset_mv = $&offset"
 echo "offset_abs_mv = $&offset_abs"

@@ -65,7 +65,7 @@ let gain_up = (v_plus - v_minus)/(8*lsbv)
 let gain_down = (v_plus7 - v_minus0)/(8*lsbv)
 if (gain_up lt 1) or (gain_down lt 1)
   echo "bpre_memory: preamplifier gain below 1, outputs not settled"
-  print missing_gain_vector
+  quit 1
 end
 
 * input-referred error at the edge against the settled output

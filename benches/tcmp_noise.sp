@@ -82,14 +82,14 @@ while k < length(time)
 end
 if tend le tedge
   echo "tcmp_noise: end of integration not found"
-  print missing_tend_vector
+  quit 1
 end
 let tint = tend - tedge
 meas tran iint avg ipair from=tedge to=tend
 meas tran gint avg gpair from=tedge to=tend
 if tint le 0
   echo "tcmp_noise: integration time not measured"
-  print missing_tint_vector
+  quit 1
 end
 let tint_ns = tint*1e9
 let vthn_v = vthn
@@ -128,7 +128,7 @@ while k < length(sweep)
 end
 if pick lt 0
   echo "tcmp_noise: no saturated drain level found"
-  print missing_hold_vector
+  quit 1
 end
 let hold_v = pick
 echo "hold_v = $&hold_v"

@@ -41,7 +41,7 @@ meas tran dec_hi find v(outp) at=79n
 let ends_ok = (dec_hi gt 0.6) * ($dec_lo lt 0.6)
 if ends_ok = 0
   echo "tcmp_offset: threshold outside +-80 mV"
-  print missing_offset_vector
+  quit 1
 end
 
 * bisect to 0.08 mV in 11 steps
@@ -68,6 +68,12 @@ while $step < 11
 end
 
 let offset = ($lo + $hi)/2*1e3
+* stop on a search that ended at its range limit
+let edge = 0.08 - 0.16/2048
+if abs(($lo + $hi)/2) gt edge
+  echo "tcmp_offset: search ended at $&offset mV, the end of its range"
+  quit 1
+end
 echo "offset_mv = $&offset"
 .endc
 .end

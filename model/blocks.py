@@ -25,9 +25,30 @@ SEED_CAPACITORS = 104
 # clock high time that a comparator has to resolve in, less the edge
 DECISION_WINDOW_NS = 245.0
 
+# common-mode step of the offset runs that give the slope
+CM_LOW_V = 0.4
+CM_STEP_V = 0.5 - CM_LOW_V
+
+# binary step of the preamplifier memory runs, in LSB
+MEMORY_STEP_LSB = 8
+
+# half range and final bracket of each trim search, in mV
+SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024)}
+
 
 class BlockError(RuntimeError):
     pass
+
+
+def checked_offset(bench, offset_mv):
+    """A trim search's result, refused where the search ran into the end of its range."""
+    if bench not in SEARCH_MV:
+        raise BlockError(f"{bench}: no search range known")
+    half_range, bracket = SEARCH_MV[bench]
+    if not abs(offset_mv) <= half_range - bracket:
+        raise BlockError(f"{bench}: the search ended at {offset_mv:.3f} mV, at the end of its "
+                         f"+-{half_range:.0f} mV range")
+    return offset_mv
 
 
 class Corner:
@@ -121,35 +142,39 @@ class Runs:
         self.folder = corner.folder / ("blocks_mismatch" if mismatch else "blocks")
 
     def header(self, seed):
-        return self.corner.mismatch_header(seed) if self.mismatch else self.corner.header
+        """The corner's nominal header, or its mismatch sections at a fixed seed."""
+        return self.corner.header if seed is None else self.corner.mismatch_header(seed)
 
     def jobs(self):
-        """(name, bench, seed, edits, extra control lines, figures) of every run."""
-        upper = SEED_UPPER if self.mismatch else 1
-        lower = SEED_LOWER if self.mismatch else 1
-        binary = SEED_BINARY if self.mismatch else 1
-        cm_low = [(".param vdiff=0 vcm=0.5", ".param vdiff=0 vcm=0.4")]
+        """(name, bench, seed, edits, extra control lines, figures) of every run.
+
+        Only the offsets belong to the model's die; every other run is nominal (seed None).
+        """
+        upper = SEED_UPPER if self.mismatch else None
+        lower = SEED_LOWER if self.mismatch else None
+        binary = SEED_BINARY if self.mismatch else None
+        cm_low = [(".param vdiff=0 vcm=0.5", f".param vdiff=0 vcm={CM_LOW_V}")]
         # the trim search of bcmp is the longest run, so it goes first
         jobs = [
             ("binary_offset", "bcmp_offset", binary, [], [], ["offset_mv"]),
             ("upper_offset", "tcmp_offset", upper, [], [], ["offset_mv"]),
             ("upper_offset_cm", "tcmp_offset", upper, cm_low, [], ["offset_mv"]),
-            ("driver_settling", "dacdrv_settle", 1, [], [], ["residue_lsb"]),
-            ("preamp_memory", "bpre_memory", 1, [],
+            ("driver_settling", "dacdrv_settle", None, [], [], ["residue_lsb"]),
+            ("preamp_memory", "bpre_memory", None, [],
              [], ["start_error_lsb", "step_up_error_lsb", "step_down_error_lsb"]),
-            ("sampling", "bootsw_thd", 1, [("save xhalf.t1_0", "save in xhalf.t1_0"),
+            ("sampling", "bootsw_thd", None, [("save xhalf.t1_0", "save in xhalf.t1_0"),
                                            ("linearize q", "wrdata sampling.txt q v(in)\nlinearize q")],
              [], ["thd_dbc"]),
         ]
         if self.noise:
             jobs += [
-                ("upper_noise", "tcmp_noise", 1, [], [], ["noise_mv"]),
-                ("binary_noise", "bcmp_noise", 1, [], [], ["noise_mv"]),
-                ("upper_time_10mv", "tcmp_energy", 1, [], [], ["decision_ns"]),
-                ("upper_time_1mv", "tcmp_energy", 1,
+                ("upper_noise", "tcmp_noise", None, [], [], ["noise_mv"]),
+                ("binary_noise", "bcmp_noise", None, [], [], ["noise_mv"]),
+                ("upper_time_10mv", "tcmp_energy", None, [], [], ["decision_ns"]),
+                ("upper_time_1mv", "tcmp_energy", None,
                  [(".param vin_diff=10m", ".param vin_diff=1m")], [], ["decision_ns"]),
-                ("binary_time_1mv", "bcmp_delay", 1, [], [], ["delay_ns"]),
-                ("binary_time_10mv", "bcmp_delay", 1,
+                ("binary_time_1mv", "bcmp_delay", None, [], [], ["delay_ns"]),
+                ("binary_time_10mv", "bcmp_delay", None,
                  [("vstep=1m", "vstep=10m")], [], ["delay_ns"]),
             ]
         if self.mismatch:
@@ -162,7 +187,8 @@ class Runs:
     def run(self):
         def one(job):
             name, bench, seed, edits, extra, figures = job
-            print(f"blocks: running {name} ({bench}, seed {seed})", flush=True)
+            die = "nominal" if seed is None else f"mismatch seed {seed}"
+            print(f"blocks: running {name} ({bench}, {die})", flush=True)
             deck = bench_deck(self.corner, bench, self.header(seed), edits, extra)
             return name, run_deck(self.folder / name, deck, figures)
 
@@ -200,7 +226,6 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     figures = runs.run()
     p = Parameters(vref=corner.vref, vx=corner.vref / 2, vcm=0.5,
                    temperature_c=corner.temperature)
-    label = "mismatch seed" if mismatch else "no mismatch"
     source = {}
 
     # capacitors from the netlist, with the kit's sigma for each unit
@@ -213,12 +238,12 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 
     # offsets and their common-mode slope from trim searches
     def offset(name, seed):
-        at_vx = figures[f"{name}_offset"]["offset_mv"] * 1e-3
-        at_low = figures[f"{name}_offset_cm"]["offset_mv"] * 1e-3
-        slope = (at_vx - at_low) / 0.1
-        source[f"{name}_offset"] = (f"tcmp_offset trim search, {label} {seed}: "
-                                    f"{at_vx * 1e3:.3f} mV at 0.5 V, {at_low * 1e3:.3f} mV at 0.4 V")
-        return at_vx, slope
+        at_vx_mv = checked_offset("tcmp_offset", figures[f"{name}_offset"]["offset_mv"])
+        at_low_mv = checked_offset("tcmp_offset", figures[f"{name}_offset_cm"]["offset_mv"])
+        die = f"mismatch seed {seed}" if mismatch else "nominal"
+        source[f"{name}_offset"] = (f"tcmp_offset trim search, {die}: "
+                                    f"{at_vx_mv:.3f} mV at 0.5 V, {at_low_mv:.3f} mV at {CM_LOW_V} V")
+        return offset_and_slope(at_vx_mv, at_low_mv)
 
     upper_offset, upper_slope = offset("upper", SEED_UPPER)
     if mismatch:
@@ -226,8 +251,9 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     else:
         lower_offset, lower_slope = upper_offset, upper_slope
         source["lower_offset"] = "same as the upper comparator, since both are one cell without mismatch"
-    binary_offset = figures["binary_offset"]["offset_mv"] * 1e-3
-    source["binary_offset"] = f"bcmp_offset trim search, {label} {SEED_BINARY}: {binary_offset * 1e3:.3f} mV"
+    binary_offset = checked_offset("bcmp_offset", figures["binary_offset"]["offset_mv"]) * 1e-3
+    die = f"mismatch seed {SEED_BINARY}" if mismatch else "nominal"
+    source["binary_offset"] = f"bcmp_offset trim search, {die}: {binary_offset * 1e3:.3f} mV"
 
     # noise from .noise estimates
     if not noise:
@@ -245,18 +271,18 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 
     # settling residue of the drivers and the preamplifier's memory
     residue = figures["driver_settling"]["residue_lsb"]
-    p.settle_fraction = residue * LSB_V / corner.vref
-    source["settling"] = f"dacdrv_settle: {residue:.4f} LSB of a full VREF swing after 200 ns"
+    p.settle_fraction = settle_fraction(residue, corner.vref)
+    source["settling"] = f"dacdrv_settle, nominal: {residue:.4f} LSB of a full VREF swing after 200 ns"
     memory = figures["preamp_memory"]
-    p.memory_fraction = max(memory["step_up_error_lsb"], memory["step_down_error_lsb"]) / 8
-    p.memory_start_fraction = memory["start_error_lsb"] / 8
-    source["preamp_memory"] = (f"bpre_memory: start {memory['start_error_lsb']:.4f} LSB, steps "
+    p.memory_fraction, p.memory_start_fraction = memory_fractions(
+        memory["start_error_lsb"], memory["step_up_error_lsb"], memory["step_down_error_lsb"])
+    source["preamp_memory"] = (f"bpre_memory, nominal: start {memory['start_error_lsb']:.4f} LSB, steps "
                                f"{memory['step_up_error_lsb']:.4f} and {memory['step_down_error_lsb']:.4f} LSB "
                                "after 8-LSB steps")
 
     # sampling distortion of one half at -1 dBFS, 100 kHz
     p.distortion = distortion_fit(runs.folder / "sampling" / "sampling.txt", 0.5)
-    source["sampling"] = (f"bootsw_thd: one half at 100 kHz, THD {figures['sampling']['thd_dbc']:.1f} dBc, "
+    source["sampling"] = (f"bootsw_thd, nominal: one half at 100 kHz, THD {figures['sampling']['thd_dbc']:.1f} dBc, "
                           f"k2 {p.distortion[0]:.3e} /V, k3 {p.distortion[1]:.3e} /V^2")
 
     # Leave the comparators' inputs and wiring off the top plates. Their load scales every
@@ -268,12 +294,27 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     return p
 
 
+def offset_and_slope(at_vx_mv, at_low_mv):
+    """Offset at VX and its common-mode slope (V/V) from trim searches at 0.5 V and CM_LOW_V."""
+    return at_vx_mv * 1e-3, (at_vx_mv - at_low_mv) * 1e-3 / CM_STEP_V
+
+
+def settle_fraction(residue_lsb, vref):
+    """Fraction of a bottom plate's swing left after the settling window."""
+    return residue_lsb * LSB_V / vref
+
+
+def memory_fractions(start_lsb, step_up_lsb, step_down_lsb):
+    """Fraction of the previous input that the preamplifier still shows, after a step and at its start."""
+    return max(step_up_lsb, step_down_lsb) / MEMORY_STEP_LSB, start_lsb / MEMORY_STEP_LSB
+
+
 def noise_and_time(figures, source):
     """Comparator noise from the .noise estimates and the decision-time law of each comparator."""
     upper_noise = figures["upper_noise"]["noise_mv"] * 1e-3
     binary_noise = figures["binary_noise"]["noise_mv"] * 1e-3
     source["noise"] = (f"tcmp_noise {upper_noise * 1e3:.3f} mV, bcmp_noise {binary_noise * 1e3:.3f} mV rms, "
-                       "estimates from .noise at the corner's temperature")
+                       "nominal estimates from .noise at the corner's temperature")
 
     # decision-time law from two overdrives
     def law(name, t_small, t_large):

@@ -203,12 +203,24 @@ class LinearityTests(unittest.TestCase):
 class RecordTests(unittest.TestCase):
     def test_bad_code_records(self):
         print("checking that bad code records are refused")
-        for name in ["truncated", "no_end", "garbled", "out_of_range", "fractional", "extra_column",
-                     "mixed_columns", "count_mismatch"]:
-            with self.subTest(name), self.assertRaises(RecordError) as caught:
-                read_code_record(CASES / f"{name}.rec")
-            print(f"  {caught.exception}")
-            self.assertIn(f"{name}.rec:", str(caught.exception))
+        causes = {
+            "truncated": "truncated.rec:10: truncated, no '# end' line after 7 of 10 rows",
+            "no_end": "no_end.rec:5: truncated, no '# end' line after 3 of 3 rows",
+            "garbled": "garbled.rec:4: '31x7' is not a code",
+            "out_of_range": "out_of_range.rec:5: '648' is not a code",
+            "fractional": "fractional.rec:4: '3.5' is not a code",
+            "extra_column": "extra_column.rec:4: expected 2 columns, got '0.0 324 7'",
+            "mixed_columns": "mixed_columns.rec:4: expected 2 columns, got '324'",
+            "count_mismatch": "count_mismatch.rec:7: 4 rows but 5 declared",
+        }
+        for name, cause in causes.items():
+            path = CASES / f"{name}.rec"
+            with self.subTest(name):
+                self.assertTrue(path.is_file(), f"case file {path} is missing")
+                with self.assertRaises(RecordError) as caught:
+                    read_code_record(path)
+                print(f"  {caught.exception}")
+                self.assertIn(cause, str(caught.exception))
 
     def test_record_round_trip(self):
         print("checking that a record round-trips")
@@ -230,13 +242,24 @@ class RecordTests(unittest.TestCase):
 
     def test_bad_wrdata(self):
         print("checking that bad wrdata files are refused")
-        for name in ["truncated", "garbled", "wrong_columns", "empty"]:
-            with self.subTest(name), self.assertRaises(RecordError) as caught:
-                read_wrdata(CASES / f"{name}.wrdata", 4)
-            print(f"  {caught.exception}")
+        causes = {
+            "truncated": "truncated.wrdata:5: truncated last line",
+            "garbled": "garbled.wrdata:3: '2.51327410e-04x1' is not a finite number",
+            "wrong_columns": "wrong_columns.wrdata:3: 3 columns, expected 4",
+            "empty": "empty.wrdata:1: empty waveform file",
+        }
+        for name, cause in causes.items():
+            path = CASES / f"{name}.wrdata"
+            with self.subTest(name):
+                self.assertTrue(path.is_file(), f"case file {path} is missing")
+                with self.assertRaises(RecordError) as caught:
+                    read_wrdata(path, 4)
+                print(f"  {caught.exception}")
+                self.assertIn(cause, str(caught.exception))
         self.assertEqual(read_wrdata(CASES / "good.wrdata", 4).shape, (5, 4))
-        with self.assertRaises(RecordError):
+        with self.assertRaises(RecordError) as caught:
             read_wrdata(CASES / "good.wrdata", 3)
+        self.assertIn("good.wrdata:1: 4 columns, expected 3", str(caught.exception))
 
     def test_ngspice_wrdata(self):
         print("checking wrdata files written by ngspice")
