@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from kit import PITCH, VIA, Canvas, snap  # noqa: E402
-from rows import DEVICE_GAP, Block, Row, StubClash, mim, plate_tie, rsil_pair  # noqa: E402
+from rows import DEVICE_GAP, Block, Row, StubClash, mim, plate_tie, rsil_loads  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
@@ -15,6 +15,8 @@ CAP_PITCH = 4.4       # keeps the top plates 1.64 um apart on TopMetal1
 CHANNEL_GAP = 0.6     # between the last track of one channel and the first of the next
 GROUP_GAP = 1.0
 TWIST = 0.6           # half the span of the sn and sp track swap
+INPUT_NEAR = 0.5      # input crossing columns, clear of ckb on the axis and of the sn and sp risers
+INPUT_FAR = 1.0
 
 
 SWAP = {"sn": "sp", "sp": "sn", "on": "op", "op": "on", "outp": "outn", "outn": "outp",
@@ -37,7 +39,8 @@ def latch(name, sizes, caps, gaps):
     nsd_top = block.channel("nsd", cap_size + 1.15, [("sn", "sp"), None, ("on", "op"), None, ("outp", "outn")])
     nmos_edge = snap(nsd_top + 1.22 + sizes["ln_w"])
     gate_top = block.channel("gate", nmos_edge + 0.8, ["ckb", None, "outp", None, "on", None, "op", None, "outn",
-                                                       None, "ckb~", None, ("inn", "inp~"), ("inp", "inn~")])
+                                                       None, "ckb~", None, ("inn", "inp~"), None, None,
+                                                       ("inp", "inn~")])
     pmos_edge = snap(gate_top + 0.8)
     pmos_height = max(sizes["in_w"] / len(sizes["pattern"]), 0.6)
     block.channel("psd", pmos_edge + pmos_height + 1.22, [("sn", "sp"), ("sp~", "sn~"), None, "tail", None,
@@ -126,20 +129,22 @@ def latch(name, sizes, caps, gaps):
     canvas.wire("Metal4", -TWIST, high, TWIST, high, cap=0.145)
     canvas.wire("Metal4", TWIST, low, TWIST, high, cap=0.145)
 
-    # Swap inp and inn between the input tracks at the axis, inp in Metal3 and inn in Metal5
-    # Metal2 and Metal4 are taken on the axis by clk and ckb.
+    # Swap inp and inn between the input tracks at the axis, both over the same stack
+    # Metal2 and Metal4 are taken on the axis by clk and ckb, so each input rises to Metal4 at
+    # its own column, crosses in Metal5 and drops at the mirror of the other's column. Both
+    # crossings lie between the input tracks, one pitch from their own track, and every column
+    # spans both tracks, so that the two inputs see the same Metal4 beside ckb.
     low, high = block.y("gate", "inn"), block.y("gate", "inp")
-    for net in ("inp", "inp~"):
-        block.reach("gate", net, 0.0)
-    canvas.wire("Metal3", 0.0, low, 0.0, high, cap=0.1)
-    block.reach("gate", "inn", -TWIST)
-    block.reach("gate", "inn~", TWIST)
-    canvas.via(-TWIST, low, "Metal3", "Metal5", bare=("Metal3",))
-    canvas.via(TWIST, high, "Metal3", "Metal5", bare=("Metal3",))
-    middle = snap((low + high) / 2)
-    canvas.wire("Metal5", -TWIST, low, -TWIST, middle, cap=0.1)
-    canvas.wire("Metal5", -TWIST, middle, TWIST, middle, cap=0.1)
-    canvas.wire("Metal5", TWIST, middle, TWIST, high, cap=0.1)
+    for left, left_y, right, right_y, left_x, right_x, cross_y in [
+            ("inp", high, "inp~", low, -INPUT_NEAR, INPUT_FAR, snap(high - PITCH)),
+            ("inn", low, "inn~", high, -INPUT_FAR, INPUT_NEAR, snap(low + PITCH))]:
+        block.reach("gate", left, left_x)
+        block.reach("gate", right, right_x)
+        for x, y in ((left_x, left_y), (right_x, right_y)):
+            canvas.via(x, y, "Metal3", "Metal4", bare=("Metal3",))
+            canvas.wire("Metal4", x, low, x, high, cap=0.145)
+            canvas.square("Via4", x, cross_y, VIA)
+        canvas.wire("Metal5", left_x, cross_y, right_x, cross_y, cap=0.145)
 
     # integration capacitors under the rows, mirrored like the devices
     plates = []
@@ -196,7 +201,7 @@ def fitted_latch(name, sizes, caps):
 
 def tcmp():
     sizes = {"cap": 2.8, "tail_w": 0.3, "tail_l": 0.8, "in_w": 1.5, "in_l": 0.4, "ln_w": 1.0, "ln_l": 0.3,
-             "pattern": "BBA"}
+             "pattern": "ABBA"}
     return fitted_latch("tcmp", sizes, ["sn", "sp"])
 
 
@@ -319,7 +324,11 @@ def bpre():
     psd_top = block.channel("psd", bias_edge + 2.0 + 0.5, ["vdd", "ibias", "tail", "cs", "enb"])
     inputs_top = block.channel("inputs", psd_top + CHANNEL_GAP, ["inp", "inn"])
     pair_edge = snap(max(inputs_top + 0.8, bias_edge + 4.75))
-    outputs_top = block.channel("outputs", pair_edge + 3.0 + 0.5, ["cs", "outn", "outp", "vss"])
+
+    # The outputs run between two vss tracks, so each sees the same neighbours and cs sees
+    # neither.
+    outputs_top = block.channel("outputs", pair_edge + 3.0 + 0.5, ["cs", "vss", "outn", "outp"])
+    loads_top = block.channel("loads", outputs_top + PITCH, ["vss"])
 
     # enable inverter, NMOS half
     nmos = Row(canvas, block, "nmos", nmos_edge, "up", "ngate", "nsd")
@@ -336,12 +345,21 @@ def bpre():
     well_right = bias.tap("vdd")
     canvas.box("NWell", well_left.left - 0.24, bias_edge - 0.31, well_right.right + 0.24, bias_edge + 2.31)
 
-    # common-centroid input pair in the cs well
+    # rsil loads in common-centroid groups A B B A, with dummies at both ends
+    # Segments of the two chains never face each other, because neighbouring bodies couple
+    # about 9 fF side to side, which slows the differential output and which the extraction
+    # leaves out. A vss dummy stands wherever the chains meet.
+    groups = [None, ("outn", 20), None, ("outp", 40), None, ("outn", 20), None]
+    ports = rsil_loads(canvas, block, 0.0, loads_top + 1.5, groups, 141.0, 0.7, "outputs", "vss", "loads")
+
+    # common-centroid input pair in the cs well, centred between the load ports
     pair = Row(canvas, block, "pmos", pair_edge, "down", "inputs", "outputs")
-    centre = 8.0
+    centre = snap((ports["outn"] + ports["outp"]) / 2)
     pair.x, pair.x_left = centre + DEVICE_GAP / 2, centre - DEVICE_GAP / 2
-    pair.pair(("Mi2a", "Mi2b"), "cs", "inn", "outp", 3.0, 0.3, {})
-    pair.pair(("Mi1a", "Mi1b"), "outn", "inp", "cs", 3.0, 0.3, {})
+    # Turn each device's drain towards the other device, so that outn and outp each have the
+    # other output beside them and the cs dummies only beside cs.
+    pair.pair(("Mi2a", "Mi2b"), "outp", "inn", "cs", 3.0, 0.3, {})
+    pair.pair(("Mi1a", "Mi1b"), "cs", "inp", "outn", 3.0, 0.3, {})
     pair.mos("Mi_dummy1", None, None, None, 3.0, 0.3, dummy="cs", leftward=True)
     pair.mos("Mi_dummy2", None, None, None, 3.0, 0.3, dummy="cs")
 
@@ -351,8 +369,11 @@ def bpre():
     pair_right = pair.tap("cs", lift=1.0)
     canvas.box("NWell", pair_left.left - 0.24, pair_edge - 0.31, pair_right.right + 0.24, pair_edge + 3.31)
 
-    # interleaved rsil loads
-    rsil_pair(canvas, block, 0.0, outputs_top + 1.5, 40, 141.0, 0.7, "outputs", ("outn", "outp"), "vss")
+    # Give both outputs the same span, with vss beside them along it
+    span = block.span("outputs", "outn") + block.span("outputs", "outp")
+    for net in ("outn", "outp", "vss"):
+        for x in (min(span), max(span)):
+            block.reach("outputs", net, x)
 
     # risers left of the rows
     for index, net in enumerate(["en", "enb", "ibias", "cs", "vss"]):

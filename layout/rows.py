@@ -308,36 +308,63 @@ def plate_tie(canvas, x, y_plate, y_rail):
     canvas.via(x, y_rail, "Metal1", "Metal4", bare=("Metal1", "Metal4"))
 
 
-# Draw two interleaved series chains of straight rsil segments, A B B A along x
-# Each chain runs up one segment and down the next. At each end one chain joins neighbours
-# in Metal1 and the other hops over them in Metal2. All four chain ends are at the bottom.
-def rsil_pair(canvas, block, x0, y0, segments, length, pitch, channel, starts, end):
-    heads = {}
-    for position in range(2 * segments):
-        x = snap(x0 + position * pitch)
+# Draw series chains of straight rsil segments side by side, with vss-tied dummies
+# A group is (net, count) for that many segments of the chain that starts at net, or None for
+# one dummy. Each chain runs up one segment and down the next, so every group has an even count
+# and leaves from the bottom, where a Metal1 hop below the heads joins it to the chain's next
+# group. Chain ends are stubbed down to the channel, the last one of each chain to end.
+def rsil_loads(canvas, block, x0, y0, groups, length, pitch, channel, end, end_channel):
+    heads, chains, dummies = {}, {}, []
+    position = 0
+    for group in groups:
+        if group is None:
+            dummies.append(position)
+            position += 1
+            continue
+        net, count = group
+        if count % 2:
+            raise ValueError("rsil group of %s has an odd count, %d" % (net, count))
+        chains.setdefault(net, []).append(list(range(position, position + count)))
+        position += count
+
+    # Place every segment
+    for index in range(position):
+        x = snap(x0 + index * pitch)
         canvas.pcell("rsil", x, y0, w="0.5u", l="%gu" % length)
         centre = snap(x + 0.25)
-        heads[position] = {"bottom": (centre, snap(y0 - 0.2)), "top": (centre, snap(y0 + length + 0.2))}
+        heads[index] = {"bottom": (centre, snap(y0 - 0.2)), "top": (centre, snap(y0 + length + 0.2))}
 
     def link(first, second, side):
         (x1, y), (x2, _) = heads[first][side], heads[second][side]
         canvas.box("Metal1", x1 - 0.23, y - 0.13, x2 + 0.23, y + 0.13)
 
-    def hop(first, second, side):
-        (x1, y), (x2, _) = heads[first][side], heads[second][side]
+    # Keep the hops 0.75 um below the head links, so that they couple little to the other chain
+    hop_y = snap(y0 - 0.95)
+    hop_spans = []
+
+    def hop(first, second):
+        (x1, y), (x2, _) = heads[first]["bottom"], heads[second]["bottom"]
         for x in (x1, x2):
-            canvas.square("Via1", x, y, 0.19)
-        canvas.wire("Metal2", x1, y, x2, y, cap=0.145)
+            canvas.box("Metal1", x - 0.13, hop_y, x + 0.13, y)
+        canvas.wire("Metal1", x1, hop_y, x2, hop_y, width=0.26, cap=0.13)
+        for left, right in hop_spans:
+            if x1 < right + 0.7 and left < x2 + 0.7:
+                raise ValueError("rsil hops overlap at x = %g to %g" % (x1, x2))
+        hop_spans.append((x1, x2))
 
-    for base in range(0, 2 * segments, 4):
-        hop(base, base + 3, "top")
-        link(base + 1, base + 2, "top")
-        if base + 4 < 2 * segments:
-            link(base + 3, base + 4, "bottom")
-        if base + 5 < 2 * segments:
-            hop(base + 2, base + 5, "bottom")
+    # Join each group in series, then the groups of a chain
+    for net, chain_groups in chains.items():
+        for members in chain_groups:
+            for index in range(len(members) - 1):
+                link(members[index], members[index + 1], "top" if index % 2 == 0 else "bottom")
+        for earlier, later in zip(chain_groups, chain_groups[1:]):
+            hop(earlier[-1], later[0])
+        block.stub(*heads[chain_groups[0][0]]["bottom"], channel, net)
+        block.stub(*heads[chain_groups[-1][-1]]["bottom"], end_channel, end)
 
-    last = 2 * segments - 1
-    for position, net in [(0, starts[0]), (1, starts[1]), (last - 1, end), (last, end)]:
-        x, y = heads[position]["bottom"]
-        block.stub(x, y, channel, net)
+    # Short each dummy in Metal1 over its body and tie it to end
+    for index in dummies:
+        (x, bottom), (_, top) = heads[index]["bottom"], heads[index]["top"]
+        canvas.box("Metal1", x - 0.23, bottom - 0.13, x + 0.23, top + 0.13)
+        block.stub(x, bottom, end_channel, end)
+    return {net: heads[chain_groups[0][0]]["bottom"][0] for net, chain_groups in chains.items()}

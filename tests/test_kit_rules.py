@@ -62,6 +62,11 @@ def run_script(*arguments, environment=None):
     return completed.returncode, completed.stdout + completed.stderr
 
 
+# Mirror a case about the line x = y, which keeps every width, space and run
+def transposed(shapes):
+    return [[layer, bottom, left, top, right] for layer, left, bottom, right, top in shapes]
+
+
 def summary_lines(output):
     return [line for line in output.splitlines() if line.startswith("all ")]
 
@@ -71,8 +76,12 @@ class Scratch(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp(prefix="kit_rules_"))
         self.addCleanup(shutil.rmtree, self.folder, ignore_errors=True)
 
-    def case_gds(self, file_name, cell_name, section="cells"):
+    def case_gds(self, file_name, cell_name, section="cells", along_x=False):
         shapes = load_cases(file_name)[section][cell_name]["shapes"]
+        if along_x:
+            shapes = transposed(shapes)
+            self.assertTrue(any(right - left > top - bottom for _, left, bottom, right, top in shapes),
+                            f"{cell_name} has no line along x once transposed")
         return write_gds(self.folder / f"{cell_name}.gds", cell_name, shapes)
 
 
@@ -83,10 +92,10 @@ class KnownAnswerTests(Scratch):
     def setUpClass(cls):
         cls.kit = kit_rules.load_kit()
 
-    def check_cell(self, file_name, cell_name):
-        print(f"checking {cell_name}")
+    def check_cell(self, file_name, cell_name, along_x=False):
+        print(f"checking {cell_name}" + (" along x" if along_x else ""))
         expect = load_cases(file_name)["cells"][cell_name]["expect"]
-        results = kit_rules.measure_file(self.case_gds(file_name, cell_name), self.kit)
+        results = kit_rules.measure_file(self.case_gds(file_name, cell_name, along_x=along_x), self.kit)
         self.assertEqual([result.rule for result in results], kit_rules.RULE_NAMES)
         for result in results:
             wanted = expect.get(result.rule, {"verdict": "pass", "worst": None})
@@ -106,15 +115,18 @@ class KnownAnswerTests(Scratch):
                     self.assertEqual(result.misses, wanted["misses"])
 
 
-def add_known_answers(file_name):
+def add_known_answers(file_name, along_x=False):
     for cell_name in load_cases(file_name)["cells"]:
         def test(self, cell_name=cell_name):
-            self.check_cell(file_name, cell_name)
-        setattr(KnownAnswerTests, f"test_{cell_name}", test)
+            self.check_cell(file_name, cell_name, along_x)
+        setattr(KnownAnswerTests, f"test_{cell_name}" + ("_along_x" if along_x else ""), test)
 
 
+# Run the spacing cases along both axes, since a script that measured only one direction of
+# edges would pass every case drawn along the other.
 add_known_answers("latchup.json")
 add_known_answers("spacing.json")
+add_known_answers("spacing.json", along_x=True)
 
 
 class OrderTests(Scratch):

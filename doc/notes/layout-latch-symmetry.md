@@ -16,7 +16,7 @@ The same holds for the nets that cross the axis over the cross-coupled gates. In
 
 Both latches are drawn by `latch` in layout/comparators.py as two rows mirrored about x = 0, with the nets of the right half swapped. The changes are listed below.
 
-- The input pair is split into units that make each half the mirror image of the other with inp and inn swapped, while both devices keep their centroid on the axis: B B A | A A B in tcmp (three 0.5 um units a device) and A B B A | B A A B in blatch (four 0.25 um units). A dummy tied to vdd ends the pair on each side.
+- The input pair is split into units that make each half the mirror image of the other with inp and inn swapped, while both devices keep their centroid on the axis: A B B A | B A A B in blatch (four 0.25 um units a device) and in tcmp (four 0.375 um units, since the section on tcmp's input centroid below). A dummy tied to vdd ends the pair on each side.
 - Sn and sp swap tracks at the axis, so each runs on the lower track in its own half and on the upper track in the other half. The swap is the only place where the halves differ (sn jumps in Metal2, sp in Metal4).
 - Each net of one half shares a track with its mirror net of the other half. The gate channel carries, from the NMOS side, ckb, outp, inn, on, op, inp, outn and ckb again, with empty places around on and op and beside both clock tracks. It reads the same from either end with the halves swapped, and both clock tracks have the same span.
 - The clock inverters are two-finger devices on the axis. Clk runs straight across in Metal2 from gate to gate, and ckb in Metal4 from drain to drain.
@@ -63,7 +63,7 @@ The gate channel gave inp and inn one track each across both halves, inn low bes
 
 ### Fix
 
-The input tracks are now the two tracks of the gate channel next to the PMOS row, and inp and inn swap tracks at the axis, like sn and sp. Inp steps between them in Metal3 on the axis and inn hops over it in Metal5 between x = -0.6 um and 0.6 um, because clk and ckb take Metal2 and Metal4 there. Each input runs on the upper track in one half and on the lower track in the other, so the two are mirror images. No NMOS stub crosses them, and every PMOS stub that does (the tail gates) crosses both. The rest of the channel keeps its order, with ckb~ one empty track below the inputs. In layout/rows.py a row's `gate_twist` picks the track part of a gate net by the side of the axis.
+The input tracks are now the two tracks of the gate channel next to the PMOS row, and inp and inn swap tracks at the axis, like sn and sp. Inp stepped between them in Metal3 on the axis and inn hopped over it in Metal5 between x = -0.6 um and 0.6 um, because clk and ckb take Metal2 and Metal4 there. The section on the input crossing below replaces this with one stack for both. Each input runs on the upper track in one half and on the lower track in the other, so the two are mirror images. No NMOS stub crosses them, and every PMOS stub that does (the tail gates) crosses both. The rest of the channel keeps its order, with ckb~ one empty track below the inputs. In layout/rows.py a row's `gate_twist` picks the track part of a gate net by the side of the axis.
 
 The coupling of the inputs in fF on the extracted netlists, inp first and inn second, before (`signoff run signoff/comparators.toml --only drc,lvs,pex -v --out build/h5_base`) and after (the same command with `--out build/h5_signoff`):
 
@@ -97,3 +97,52 @@ All four comparator leaves pass DRC and LVS in build/h5_signoff, cmpgate and bpr
 ### Open
 
 At fast the offset of -0.33 mV is just outside the ±0.3 mV aim. It equals the offset with only bpre extracted, so what remains comes from bpre's own layout, which this change leaves alone. The inputs now couple about 0.35 fF to ckb, three times as much as before, because the tail stubs cross the input tracks. The coupling is common to both inputs within 0.06 fF. The tcmp_offset sigma with 30 samples was not rerun on this layout.
+
+## Centroid of tcmp's input pair
+
+### Failure
+
+tcmp's input pair was drawn B B A | A A B with three 0.5 um units a device, and the section above claimed both centroids on the axis. With the 5.36 um gap at the axis the inp units sat at x = -5.80, +3.22 and +4.51 um, so the inp and inn centroids were at +0.643 and -0.643 um, and the drain orientation of each device was 2:1 against 1:2.
+
+### Cause
+
+Three units a device can't be split evenly between the two halves, so one device has two units on one side and the other device two on the other side.
+
+### Fix
+
+tcmp now uses the same A B B A | B A A B pattern as blatch, with four 0.375 um units a device. The inp units sit at x = -7.09, -3.22, +4.51 and +5.80 um and the inn units at the mirror places, so both centroids are at x = 0, and each device has two units with the drain on the left and two with it on the right. The schematic keeps one 1.5 um device, which LVS matches to the four units in parallel. The cell grew from 525 um2 to 600 um2 (576.6 um2 from the pattern, the rest from the input crossing below) and its wiring from 41.4 fF to 48.4 fF (build/runs/base_pex and build/runs/new5_pex). tcmp_energy at typical read 96.0 fJ (build/runs/tcmp_energy_typical_n5) against 92.8 fJ before.
+
+## Input crossing
+
+### Failure
+
+With the inputs crossing as described in the section on input tracks, review_bcmp_offset read -0.33 mV at fast. Removing every wiring capacitor of bpre from the extracted netlist left it at -0.29 mV, and removing blatch's as well moved it to +0.14 mV, so blatch's wiring set most of the offset and not bpre's, as the open item above had assumed. In blatch inn coupled 0.404 fF to ckb and inp 0.345 fF, and the mirror pairs to sn and sp differed by 0.03 to 0.04 fF.
+
+### Cause
+
+Inp stepped across the axis in Metal3, between clk in Metal2 and ckb in Metal4, while inn rose through a via stack to Metal5 at x = ±0.6 um, 0.95 um from the Metal4 risers of sn and sp. The two inputs therefore had different neighbours at the one place where the halves are not mirror images.
+
+### Fix
+
+The input tracks are three pitches apart, and both inputs cross over the same stack. Each input drops from its track through Via3 onto a Metal4 column, crosses the axis in Metal5 and lands on its other track through the mirror column. Inp uses the columns at x = -0.5 and +1.0 um and inn those at x = -1.0 and +0.5 um. Every column spans both tracks, and the two Metal5 crossings lie between the tracks, one pitch from their own track, so each input has the same length of Metal4 beside ckb and beside the sn and sp risers. The cell grew from 478 um2 to 499 um2.
+
+The input coupling in fF, inp first and inn second, from the extractions in build/runs/base_pex (before) and build/runs/new5_pex (after):
+
+| cell | layout | ckb | clk | sn | sp | vss | total |
+|---|---|---|---|---|---|---|---|
+| blatch | before | 0.345 / 0.404 | 0.029 / 0.009 | 0.158 / 0.069 | 0.039 / 0.194 | 0.393 / 0.495 | 3.823 / 4.046 |
+| blatch | after | 0.542 / 0.546 | 0.011 / 0.011 | 0.154 / 0.264 | 0.269 / 0.157 | 0.547 / 0.548 | 3.592 / 3.594 |
+| tcmp | before | 0.333 / 0.391 | 0.030 / 0.009 | 0.166 / 0.069 | 0.039 / 0.202 | 0.372 / 0.476 | 3.593 / 3.815 |
+| tcmp | after | 0.521 / 0.525 | 0.012 / 0.012 | 0.196 / 0.265 | 0.270 / 0.199 | 0.641 / 0.642 | 3.898 / 3.901 |
+
+Note that inp to sn matches inn to sp, which is the mirror pair. The figures below come from `signoff sim signoff/whirladc.toml BENCH --corner CORNER -j 1 --samples 0` with the `--out` folder given, on the layout that also carries the new bpre loads. The bisection reruns the deck of the fast run in a copy of its folder with the wiring capacitors of the named cells removed. For the before column at fast, the same deck was rerun with the first layout's bpre and blatch netlists from build/runs/base_pex (build/runs/bcmp_offset_fast_base_bisect).
+
+| figure | corner | before | after | run |
+|---|---|---|---|---|
+| bcmp_offset, no mismatch | typical | -0.14 mV | -0.020 mV | build/runs/bcmp_offset_typical_n5_s0 |
+| bcmp_offset, no mismatch | slow | -0.10 mV | -0.059 mV | build/runs/bcmp_offset_slow_n5_s0 |
+| bcmp_offset, no mismatch | fast | -0.332 mV | -0.137 mV | build/runs/bcmp_offset_fast_n5_s0 |
+| same, bpre's wiring removed | fast | -0.293 mV | -0.137 mV | strip_nobpre in either folder |
+| same, bpre's and blatch's wiring removed | fast | +0.137 mV | -0.137 mV | strip_both, strip_nobpre_noblatch |
+
+The before figures at typical and slow are those of the section on input tracks, which were not rerun here. After the change, neither cell's wiring moves the offset at fast by more than the bench's bisection step of 0.04 mV. The schematics alone read +0.020 mV at fast (build/runs/bcmp_offset_fast_schematic). The extracted devices of both layouts are the same in size and junction area, yet with all wiring removed the two read +0.137 and -0.137 mV. That difference was not traced further.
