@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 to M3 while the converter model, the sequencer's flow and the datasheet were built. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 to M3 while the converter model, the sequencer's flow and the datasheet were built. A review of the built converter (its CI rerun in a fresh clone, a staircase of ten codes it had never run, its model and tests, and a stress testbench over the sampling network) added G1 to G14. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The model bench stopped with an error when its static ramp missed code 0, so a converter with a broken sampling network printed no SNDR, and the planted fault ``bootsw_base_on_vss`` was not caught in the first CI run with the model.
      - The bench prints sndr_db and offset_drop_db before the linearity, reports a ramp that cannot be measured in its log with the number of codes reached, and runs the ramp from -340 to +340 LSB. On the faulted copy it read 26.8 dB at typical.
      - ``model``, row ``sndr``; the fault ``bootsw_base_on_vss``.
+   * - G1
+     - major
+     - agree replayed a noiseless model without mismatch on the ten code centres, each 0.5 LSB from an edge, so both sides gave the ideal code whatever the model's errors. The model still matched exactly with ternary offsets of +-25 mV, BCMP's offset sign swapped, the settling residue x1000 or the preamplifier's memory x20.
+     - agree converts its own staircase: 103.7, 103.9, 104.1 and 104.3 LSB about TCMP1's first threshold (codes 427 and 428), -4.3 and -3.7 LSB about the binary carry (319 and 320), and 0.3 LSB either side of both ends (codes 0 and 1, 646 and 647). It prints codes_differ (all ten inputs) and codes_differ_far (the inputs 0.3 LSB from their edge), and a model error above 0.3 LSB of either sign changes a code at every edge. In ``signoff sim signoff/whirladc.toml agree --corner typical`` on commit 7d76f69, codes_differ_far was 0 and codes_differ 1: 103.9 LSB read 428 on transistors and 427 in the model, so the transistors sit 0.1 to 0.3 LSB above the model there. An earlier form with -4.1 LSB read 320 against 319, the same direction. The slip ``tests/faults/model_levels_slip.patch`` (the plan's 647 levels in place of 648, so the replay scales its input by 648/647 and clamps at 646), applied to a copy outside CI, gave codes_differ_far 2 at typical (-322.7 LSB read 0, 323.3 LSB read 646). It is not a ``[[fault]]``, because a fault reruns its row at every corner and agree holds a staircase.
+     - ``agree``, row ``review_agree_edges`` (0 codes, every corner); row ``model_agreement`` is unchanged.
+   * - G2
+     - major
+     - The guards of tcmp_offset, bcmp_offset, tcmp_noise and bcmp_noise only printed a missing vector, which is a warning, so ngspice exited 0. A tcmp with a 100 mV offset at fast gave the model -79.96 mV, the end of the search range, and a BCMP search that ended at its range limit still gave an SNDR.
+     - Every guard of the block decks (those four, bcmp_delay and bpre_memory) ends the run with ``quit 1``, the two trim searches quit when they end within one bracket of their range limit, and the model refuses a search result at its range limit (``checked_offset``). With 100 mV planted in series with tcmp's input at fast (a copy of tcmp_offset), signoff reported ngspice exit code 1 and no figure.
+     - ``tests/test_guards.py``: both searches around an ideal comparator in ngspice find 5, -31, 2 and -7 mV, stop with exit 1 beyond their range and at their range limit, with the reason in the log; every guard quits; ``checked_offset`` refuses -79.96, 19.98 and NaN. With the old guards put back in a copy, seven of its checks failed.
+   * - G3
+     - major
+     - No test reached the model's parameter path. The unit tests passed with kT/C power x2, kT/C in Celsius, ternary noise x2, memory per 4 LSB, settling x2, the common-mode slope's sign swapped, and k2 and k3 swapped in the distortion fit.
+     - The slope, settling and memory arithmetic are small functions of ``model/blocks.py`` with known-answer tests, beside tests of ``distortion_fit`` on a synthetic cubic, of ``noise_and_time`` on a known law and of the kT/C code-flip rate one and two sigma above a code edge (15.9 % and 2.3 %).
+     - ``tests/test_blocks.py``. Each of the seven slips above, applied to a copy, failed it.
+   * - G4
+     - minor
+     - The record tests matched the case file's name, which the can't-read message also holds, so they passed with four case files deleted.
+     - Each case asserts that its file exists and that the message names the line and the cause.
+     - ``tests/test_metrics.py``. With truncated.rec, no_end.rec, truncated.wrdata and garbled.wrdata deleted in a copy, four checks failed.
+   * - G5
+     - minor
+     - The model's noise, timing, settling, memory and sampling runs loaded the kit's mismatch sections at seed 1 and were reported as nominal (bootsw_thd -77.8 dBc there against -84.9 dBc nominal at fast).
+     - Only the offset runs load the mismatch sections, at the die's seeds 101 to 103. Every other block run takes the corner's nominal header, and the bench prints which.
+     - ``model``; ``tests/test_blocks.py`` (only the offset runs of a mismatch die carry a seed).
+   * - G10
+     - major
+     - In the extracted bpre each of the 80 rsil segments' bodies was a net of its own that only capacitors reached, held by the extraction's 1e15 ohm resistors, so 1,450 of bpre's 1,524 fF of wiring loaded nothing, 367 fF of it between the interleaved outn and outp chains. A trial with each body joined to its segment's midpoint read bpre_memory 0.0508 LSB at typical against 0.0051 LSB signed off. The README said the opposite, that the extraction counts the poly twice.
+     - The loads are drawn as groups A B B A of 20, 40 and 20 segments with a vss-tied dummy segment at each end and between the chains, so no segment of one chain faces the other (0 fF between the chains, 367 fF before). The same trial on the new layout reads 0.0059, 0.0049 and 0.0063 LSB at typical, slow and fast, against 0.0051, 0.0046 and 0.0052 LSB extracted (note Coupling between bpre's rsil loads). The remainder, coupling within a chain and to the dummies, is listed in ``signoff/pending`` as ``bpre_body_coupling`` (a tool row), and the README is corrected.
+     - ``bpre_memory`` (row ``review_preamp_memory``), ``bcmp_delay`` (``binary_decision``), ``bcmp_noise`` (``binary_noise``) on the new extraction; the trial is kept out of CI.
+   * - G11
+     - minor
+     - bpre's output channel ran cs, outn, outp, vss, so outn carried 6.40 fF and outp 4.87 fF (3.76 fF against 0.68 fF to cs). Removing wiring showed that blatch's set the offset: inn crossed the axis in Metal5 over a via stack while inp stepped in Metal3 (0.404 fF against 0.345 fF to ckb).
+     - The outputs run between two vss tracks over equal spans (9.32 fF each, 0.69 and 0.68 fF to cs), and both latch inputs cross the axis over the same Metal3 to Metal5 stack (0.542 and 0.546 fF to ckb). Bisected again at fast, the offset reads -0.137 mV as extracted, with bpre's wiring removed, and with bpre's and blatch's removed, so the wiring now moves it by less than the 0.04 mV search step. The remaining 0.14 mV against +0.02 mV on the schematics was not traced.
+     - ``bcmp_offset``, row ``review_bcmp_offset`` (-0.020, -0.059 and -0.137 mV at typical, slow and fast on the new layout, run with ``signoff sim`` before CI).
+   * - G12
+     - minor
+     - tcmp's pair was drawn B B A with a 5.36 um gap at the axis, so the inp and inn centroids sat at +0.643 and -0.643 um with drains 2:1 against 1:2.
+     - The pair is A B B A | B A A B with four 0.375 um units a device, both centroids at x = 0 and drains 2:2 (tcmp 600 um2, 525 before).
+     - ``tcmp_offset``, row ``ternary_offset`` (4.10, 3.87 and 4.48 mV at typical, slow and fast, 30 samples, run with ``signoff sim`` before CI).
+   * - G13
+     - minor
+     - bpre's rsil array had no end dummies, and the outn chain took both edge segments and one more Metal2 hop than outp.
+     - A vss-tied dummy segment at each end and between the chains (G10), 84 segments in all.
+     - ``review_bcmp_offset``, ``review_preamp_memory``; LVS of bpre, which drops the shorted dummies.
+   * - G14
+     - minor
+     - Every kit-rule spacing case ran along y, so a rule script that measured only vertical edges passed all 54 cases.
+     - Each spacing case also runs mirrored about x = y, and the test checks that each mirrored case has its line along x.
+     - ``tests/test_kit_rules.py``. A copy of the rule script that kept only vertical edges failed the 40 cases along x and none along y.

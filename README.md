@@ -79,12 +79,12 @@ The crossings of the supply, temperature and process ranges are in doc/crossings
 
 | cell | area | picture |
 |---|---|---|
-| tcmp | 525 um2 | doc/layout_tcmp.png |
-| blatch | 478 um2 | doc/layout_blatch.png |
+| tcmp | 600 um2 | doc/layout_tcmp.png |
+| blatch | 499 um2 | doc/layout_blatch.png |
 | cmpgate | 492 um2 | doc/layout_cmpgate.png |
-| bpre | 9574 um2 | doc/layout_bpre.png |
+| bpre | 10044 um2 | doc/layout_bpre.png |
 
-layout/comparators.py draws the cells with the kit's PCells. Input pairs are common-centroid with dummies, each latch is mirror-symmetric about its input pair, and each of bpre's two 77 kohm loads is 40 rsil segments interleaved with the other's. Most of bpre's wiring capacitance is the poly of its loads, which the extraction counts as wiring while the kit's rsil model also places it at the resistor ends, so the extracted bpre is slower than the real one. `make kit-rules` in the same CI run found every part of N+ within 20 um of a substrate tie in all four cells, and no wide line with a parallel run above the rule's length, so the wide-line spacing rules had nothing to measure.
+layout/comparators.py draws the cells with the kit's PCells. Input pairs are common-centroid with dummies (A B B A | B A A B in both latches), and each latch is mirror-symmetric about its input pair. Each of bpre's two 77 kohm loads is 40 rsil segments, drawn in groups A B B A of 20, 40 and 20 segments with a vss-tied dummy segment at each end and wherever the two chains meet, so no segment of one load faces the other. The extraction leaves the body of each rsil segment as a floating net, so the capacitance it finds on the bodies, most of bpre's 1,644 fF of wiring, reaches no simulation. The kit's rsil model places the body's capacitance to the substrate at the resistor ends. What the model lacks, the coupling within each chain and to the dummies, is listed in signoff/pending with its effect on review_preamp_memory. `make kit-rules` in the same CI run found every part of N+ within 20 um of a substrate tie in all four cells, and no wide line with a parallel run above the rule's length, so the wide-line spacing rules had nothing to measure.
 
 ### Run time
 
