@@ -1,6 +1,6 @@
 # Staircase run time and 'timestep too small'
 
-conv_stair integrates with gear at reltol=1e-3 and the default chgtol, solves with KLU, and caps the step at 50 ns. ngspice keeps trtol at 1 because the deck holds XSPICE devices. The supplies, IBIAS and the inputs rise together from 50 ns to 200 ns, so the run starts from the all-zero operating point, which converges without gmin stepping and without the transient fallback. The VDD ramp carries a breakpoint every 10 ns.
+conv_stair integrates with gear at reltol=1e-3 and the default chgtol, solves with KLU, and caps the step at 50 ns. ngspice lowers trtol from 7 to 1 for a deck with XSPICE devices, and the deck leaves it there. The supplies, IBIAS and the inputs rise together from 50 ns to 200 ns, so the run starts from the all-zero operating point, which converges without gmin stepping and without the transient fallback. The VDD ramp carries a breakpoint every 10 ns.
 
 ## Failure
 
@@ -54,4 +54,63 @@ The latches were then redrawn and the rail's reservoir enlarged, and the run tim
 | trap in place of gear | 517 s | exact, not adopted, because trap stopped the first cut's runs in the supply ramp |
 | kick inverter at 0.13 um channels | 591 s | exact |
 
-The staircase therefore stays at gear, reltol 1e-3 and a 50 ns step cap, and its run time is listed in signoff/pending.
+The staircase therefore stayed at gear, reltol 1e-3 and a 50 ns step cap, and its run time was listed in signoff/pending.
+
+## Where the time goes
+
+The staircase was profiled again on the drawn comparators of this tree, on copies of the decks that signoff wrote, run with `rusage all` and cut at 15.8 us (power-up, reset and the first two conversions). The machine has 8 cores (`nproc`), and other helpers' runs shared it throughout, with a 1-minute load average between 1.5 and 8.4. The CPU time of one Newton iteration moved between 5.1 and 7.3 ms with that load, so counts of time points and iterations are the firmer figures.
+
+Device evaluation is 89 % of the analysis (97 of 109 s in the cut fast deck), factoring 6 % and solving 2 %. At typical the cut deck took 3,908 accepted and 1,131 rejected time points, 21,181 Newton iterations and 118 s. After reset a clock cycle takes about 140 points, and 78 % of them lie within 6 ns after a clock edge (69 after the falling edge, 40 after the rising edge). There the step is 20 to 40 ps while the clock ramps, collapses to 1 to 2 ps at each breakpoint of the sequencer bridge and of the clock ramp, and then grows about 1.3 times a point while the DAC and comparators settle. Only 96 steps in the two conversions reached the 50 ns cap.
+
+The converter holds 946 transistors, 687 cap_cmim units (680 of them in the four DAC halves, each with its own 55 mohm series node), 160 rsil segments in bpre and its idle copy, and 5,263 circuit equations.
+
+| block | transistors | other kit devices |
+|---|---|---|
+| four DAC halves | 380 | 680 cap_cmim |
+| sequencer bridge buffers (42 sg13g2_buf_1) | 168 | |
+| ctlinv | 76 | |
+| sampctl | 61 | 3 cap_cmim |
+| bpre and its idle copy, extracted | 62 | 160 rsil |
+| tcmp (two), extracted | 60 | 4 cap_cmim |
+| cmpgate, extracted | 48 | |
+| four bootsw | 40 | 4 cap_cmim |
+| blatch, extracted | 32 | 2 cap_cmim |
+| vxgen | 19 | 3 cap_cmim |
+
+Each change below was timed on the cut deck. The first three rows are at fast, the rest at typical.
+
+| change | accepted, rejected points | iterations | CPU time |
+|---|---|---|---|
+| none (fast) | 3,970, 1,100 | 21,289 | 111 s |
+| bridge buffers as sg13g2_inv_1 behind an inverting bridge | 4,078, 1,051 | 21,283 | 112 s |
+| idle bpre removed from the core | 3,975, 1,095 | 21,270 | 125 s |
+| none (typical) | 3,908, 1,131 | 21,181 | 118 s |
+| trtol 2 | 3,205, 829 | 20,033 | 104 s |
+| trtol 2, vntol 1e-5 | 3,207, 827 | 20,063 | 111 s |
+| trtol 2, bridge edges of 200 ps | 3,153, 780 | 19,763 | 113 s |
+| trtol 2, itl4 25 | 3,205, 829 | 20,033 | 135 s |
+| trtol 2, schematic comparators | 2,929, 675 | 17,382 | 86 s |
+| trtol 3 | 2,878, 606 | 17,475 | 128 s |
+
+The buffers and the idle bpre barely change the iteration count, and their share of the evaluation is below the noise of the shared machine. The bridge's breakpoints cost about 1 % of the iterations. The extracted comparators' parasitics cost about 13 % of the iterations, but the rows need the extracted netlists. With itl4 raised from 10 to 25 the run took exactly the same points, so every rejected step was rejected on truncation error and none on Newton failure. trtol 2 cuts a fifth of the time points but only 5 % of the iterations, because each longer step needs more Newton iterations, and trtol 3 cuts 17 % of the iterations. The itl4 run did exactly the work of trtol 2 alone in 135 s against 104 s of CPU time, which is the spread that the shared machine gives.
+
+## trtol 2 on whole staircases
+
+trtol 2 was then tried on whole staircases (`set xtrtol=2` in the deck's control section, ahead of `run`). At typical without mismatch it read every code exactly, with 8.408 uW against 8.375 uW, in 76,736 iterations and 12,054 accepted and 3,315 rejected points, against 82,267, 14,856 and 4,570 for the deck as committed (457 s against 598 s of CPU time). But typical mismatch sample 1 stopped on 'timestep too small' at 32.7557 us and fast mismatch sample 2 at 44.2504 us, each a few nanoseconds after a rising clock edge, with the rsil segments of both preamplifiers beyond vmax in the failing iterations, as in the stops described above. A run that stops gives no figure, so trtol stays at 1. trtol 3 was timed on the cut deck only (17 % fewer iterations) and was not run whole.
+
+## Whole staircases as committed
+
+The CPU times below are of the ngspice process of each staircase, from `signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 2` or from a rerun of its deck in the run folder with `rusage all`. The 1-minute load average of the 8-core machine during each run is given, since other runs shared it.
+
+| staircase | CPU time | iterations | load average | codes |
+|---|---|---|---|---|
+| typical, no mismatch (rerun) | 598 s | 82,267 | 3.9 to 6.0 | exact |
+| slow, no mismatch | 503 s | | 1.6 to 5.2 | exact |
+| slow, sample 1 | 493 s | | 1.6 to 5.2 | within 1 LSB |
+| slow, sample 2 | 443 s | | 1.3 to 5.1 | exact |
+| fast, no mismatch | 410 s | | 1.5 to 5.9 | exact |
+| fast, sample 1 | 406 s | | 1.5 to 5.9 | within 1 LSB |
+| fast, sample 2 | 462 s | | 3.2 to 7.8 | within 1 LSB |
+| fast, sample 2 (rerun) | 579 s | 81,746 | 1.5 to 6.2 | within 1 LSB |
+
+The load average counts the staircases themselves, two at a time. Typical mismatch samples 1 and 2 were not run as committed. The agree bench's staircases are the decks without mismatch above, run beside the model's block runs. The two staircases that were counted took 82,267 and 81,746 iterations, so most of the spread in CPU time is the cost of an iteration on the shared machine, and none was timed with the machine to itself. The longest, typical without mismatch, took 598 s (10.0 min), above the 8 minutes. At 5.1 ms an iteration, the lowest cost seen (on the cut deck), its 82,267 iterations would take about 420 s (7.0 min), but that is an estimate, not a measurement. No change was found that keeps every run going, so the run time stays in signoff/pending.
