@@ -80,7 +80,7 @@ foreach at 10750n 15750n 20750n 25750n 30750n 35750n 40750n 45750n 50750n 55750n
     meas tran level find v(code$bit) at=$at
     if level lt -0.5
       echo "conv_stair: code bit $bit not measured at $at"
-      let abort = no_such_vector
+      quit 1
     end
     if level gt threshold
       let code = code + weight

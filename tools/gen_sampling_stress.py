@@ -79,7 +79,7 @@ foreach at 10750n 15750n 20550n
     meas tran level find v(code$bit) at=$at
     if level lt -0.5
       echo "sampling_stress: code bit $bit not measured at $at"
-      let abort = no_such_vector
+      quit 1
     end
     if level gt threshold
       let code = code + weight
