@@ -58,7 +58,7 @@ The staircase therefore stayed at gear, reltol 1e-3 and a 50 ns step cap, and it
 
 ## Where the time goes
 
-The staircase was profiled again on the drawn comparators of this tree, on copies of the decks that signoff wrote, run with `rusage all` and cut at 15.8 us (power-up, reset and the first two conversions). The machine has 8 cores (`nproc`), and other helpers' runs shared it throughout, with a 1-minute load average between 1.5 and 8.4. The CPU time of one Newton iteration moved between 5.1 and 7.3 ms with that load, so counts of time points and iterations are the firmer figures.
+The staircase was profiled again on the drawn comparators, on copies of the decks that signoff wrote, run with `rusage all` and cut at 15.8 us (power-up, reset and the first two conversions). The machine has 8 cores (`nproc`), and other runs shared it throughout, with a 1-minute load average between 1.5 and 8.4. The CPU time of one Newton iteration moved between 5.1 and 7.3 ms with that load, so counts of time points and iterations are the firmer figures.
 
 Device evaluation is 89 % of the analysis (97 of 109 s in the cut fast deck), factoring 6 % and solving 2 %. At typical the cut deck took 3,908 accepted and 1,131 rejected time points, 21,181 Newton iterations and 118 s. After reset a clock cycle takes about 140 points, and 78 % of them lie within 6 ns after a clock edge (69 after the falling edge, 40 after the rising edge). There the step is 20 to 40 ps while the clock ramps, collapses to 1 to 2 ps at each breakpoint of the sequencer bridge and of the clock ramp, and then grows about 1.3 times a point while the DAC and comparators settle. Only 96 steps in the two conversions reached the 50 ns cap.
 
