@@ -1,0 +1,23 @@
+# Bottom-plate driver control level
+
+## Failure
+
+At the fast corner a bottom plate held at vss by its driver went below vss whenever the top plate above it fell, and the driver's pulldown pair (XMN2 with its gate on drv_en, XMN1 with its gate on the control bit) then held vdd plus the undershoot. The review measured 1.51 V for 7.4 ns on XMN2 of the idle quarters at the first ternary decision. With the new sampling order the same happened when the drivers set the start pattern (1.35 V for 23 ns on group 1 and group 2 drivers of DAC A's P half, step probe at fast), and 1.346 V sustained at typical in a probe of the whole core.
+
+## Cause
+
+A falling top plate pulls every held bottom plate below vss by the driver's resistance times the capacitor's share of the top's slew. At 1.32 V any undershoot at all puts more than 1.32 V between the pulldown's gate and the bottom plate, and the tail lasts as long as the top plate is still moving. Stronger drivers shorten the tail but can't remove it.
+
+## Fix
+
+Every control that reaches a driver gate now swings between vss and vref (1.0 V at every corner) instead of vss and vdd:
+
+- The core levels each control bit down with a ctlinv supplied from vref for the P halves, and re-inverts it with a second one for the N halves.
+- sampctl's output stage for drv_en and drv_enb runs from vref.
+- DAC B's tied binary controls are tied to vref instead of vdd.
+
+A held bottom plate can then fall 0.32 V below vss before its pulldown reaches 1.32 V. The pull-up side was already referred to vref. The pulldown loses some drive (1.0 V instead of 1.08 V of gate at slow), and dacdrv_settle now drives its control and enable at the vref level.
+
+## Results
+
+In sampling_stress at fast no driver device holds more than 1.12 V for longer than 1 ns. The figures of dacdrv_settle and dac_match are in the README's table of the sampling runs.
