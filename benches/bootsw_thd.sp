@@ -22,14 +22,12 @@ Rvx vx_src vx 100
 Vin in_src 0 SIN(0.5 {famp} {fin})
 Rin in_src in 50
 
-* samp rises once at 200 ns and stays high, tracking from the clock's rise at 450 ns
+* samp rises once at 200 ns and stays high
 Vsamp samp_src 0 PWL(0 0 200n 0 201n {vdd_dig})
 Rsamp samp_src samp 500
-Vclk clk_src 0 PWL(0 0 450n 0 451n {vdd_dig})
-Rclk clk_src clk 50
 
 * one half, drivers off while tracking
-Xctl samp clk vx top tb1 tb2 tb3 trk drv_en drv_enb vref vdd vss sampctl
+Xctl samp vx top tb1 tb2 tb3 trk drv_en drv_enb vdd vss sampctl
 Xboot in gate trk vdd vss bootsw
 Xhalf top in gate drv_en drv_enb
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vref vdd vss dachalf

@@ -7,7 +7,9 @@ conv_stair: whirladc ten-step staircase from power-up
 * less than 0.002 LSB between reltol=1e-3 and 1e-4 at typical.
 * Leave trtol at 1, which ngspice sets for a deck with XSPICE devices. At 7 the staircase ran
 * in two thirds of the time but read codes up to 6 LSB off at typical.
-.options method=gear reltol=1e-3 rshunt=1e12 klu
+* Put 1 aF on every node as well. On the redrawn comparators, fast mismatch sample 1 stopped on
+* 'timestep too small' at a rising clock edge without it.
+.options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-18 klu
 
 * Ramp the supplies, the bias and the inputs together from 50 ns to 200 ns, clear of the clock
 * edge at 250 ns, so that the run starts from the all-zero operating point. Break the supply
@@ -59,9 +61,9 @@ Xseq clk rst_n d1 d2 db samp en_t en_b en_p
 + bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bt15
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd_dig 0 seq_bridge
 
-* Cap the step at 20 ns. With the two-step sampling start, a 50 ns cap stopped the typical run
-* on 'timestep too small' at a rising clock edge in cycle 0, where tracking starts.
-.tran 10n 55800n 0 20n
+* Cap the step at 50 ns. At 250 ns the slow corner stopped on 'timestep too small' at a
+* rising clock edge.
+.tran 10n 55800n 0 50n
 .save i(Vvdd) i(Vref) v(vdd_src) v(vref_src) v(vdd_dig) v(valid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .control

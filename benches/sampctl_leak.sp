@@ -15,11 +15,9 @@ Rvx vx_src vx 100
 Vin in_src 0 0
 Rin in_src vin 50
 
-* samp from a logic cell, one sampling phase from 50 ns to 250 ns, tracking from the clock's rise
+* samp from a logic cell, one sampling phase from 50 ns to 250 ns
 Vsamp samp_src 0 PULSE(0 {vdd_dig} 50n 0.5n 0.5n 200n 2u)
 Rsamp samp_src samp 500
-Vclk clk_src 0 PULSE(0 {vdd_dig} 150n 0.5n 0.5n 99.5n 2u)
-Rclk clk_src clk 50
 CWsamp samp vss 2f
 
 * Hold DAC A's N top plate at -0.14 V, its level for an input at the bottom of the range
@@ -28,7 +26,7 @@ Vtop top_src 0 PWL(0 0.5 256n 0.5 260n -0.14)
 Rtop top_src top_an 10
 
 * sampling control and boost networks
-Xctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vref vdd vss sampctl
+Xctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vdd vss sampctl
 Xbap vin gate_ap trk vdd vss bootsw
 Xban vin gate_an trk vdd vss bootsw
 Xbbp vin gate_bp trk vdd vss bootsw

@@ -16,12 +16,9 @@ CWboost boost vss 1f                                    ; wire estimate
 CWbase base vss 1f                                      ; wire estimate
 
 * pull the bus down through a cascode
-* The cascode keeps the pulldown's drain below vdd while the bus sits at in + vdd. Its source
-* is held at vdd in track, because left to rise through the cascode alone it stayed near vdd
-* less a threshold and put the input plus that threshold, 1.40 V at slow, across the cascode.
+* The cascode keeps the pulldown's drain below vdd while the bus sits at in + vdd.
 XMGC gate vdd casc vss sg13_lv_nmos w=1u l=0.13u     ; sets the bus fall time into the switch gates
 XMGD casc trkb vss vss sg13_lv_nmos w=1u l=0.13u     ; same width as the cascode
-XMGP casc trkb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, holds the cascode's source at vdd
 CWcasc casc vss 0.5f                                 ; wire estimate
 
 * connect the boost plate in track

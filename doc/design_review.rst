@@ -172,6 +172,21 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Every kit-rule spacing case ran along y, so a rule script that measured only vertical edges passed all 54 cases.
      - Each spacing case also runs mirrored about x = y, and the test checks that each mirrored case has its line along x.
      - ``tests/test_kit_rules.py``. A copy of the rule script that kept only vertical edges failed the 40 cases along x and none along y.
+   * - G6
+     - major
+     - At a full-scale step between samples the input switches closed while the top plates floated, and the tops moved to -0.47 V and +1.47 V. The top-plate switches then held 1.97 V gate to drain for 6.6 ns at fast, B16's held driver 1.82 V for 2.8 ns, and the comparator inputs exceeded 1.32 V for about 0.9 ns. Closing the top plates first does not hold them alone, since the 3 to 4 kohm top-plate switch is much slower than the input switches.
+     - Not fixed. A trial network started sampling in two steps: the top plates closed at samp's rise while the sampled drivers set the start pattern, and at the clock's rise a latch in sampctl turned the drivers off and the input switches on (note Sampling start at full-scale steps, six recorded attempts). Its top-plate switches were 2 x 1.2 um with the boost charged to VREF. It met every sampling row and read sustained_v 1.3038, 1.3097 and 1.3217 V at typical, slow and fast, but the staircase stopped on 'timestep too small' at the clock's rise in cycle 0 at slow and in slow mismatch sample 1, even with a 20 ns step cap, and agree's staircases stopped at typical and slow (note Staircase stops with the new sampling network). The conversion rows were met with the first cut's network, so it stays, and ``review_sampling_stress`` is listed in ``signoff/pending``.
+     - ``sampling_stress``, row ``review_sampling_stress`` (open).
+   * - G7
+     - major
+     - The kicked rail (C3) held 1.50 V across XMTGC, XMTGD, XMTCH, XMTSW, XMHP and XMHN for 4.5 us of every conversion at fast (1.38 V at typical).
+     - Not fixed. In the trial network of G6 every device that meets the rail took its high level from VREF, which held them at about 1.18 V; it was not adopted with G6 (note Kicked gate rail of the top-plate switches).
+     - ``sampling_stress``, row ``review_sampling_stress`` (open).
+   * - G8
+     - minor
+     - The delay cells reached 1.75 V for 0.44 ns and the boost base plate's dip 1.72 V for 0.3 ns. Series-pair inner nodes were pumped (1.44 V for 32 ns, 1.39 V for 43 ns), the idle quarters' drivers saw 1.51 V for 7.4 ns at the first ternary decision, and at slow the bootsw cascode held 1.40 V for about 60 ns.
+     - Not fixed. The trial network of G6 carried capacitor delays of 0.5 um devices and 38 fF, series pairs whose first-switching input sits at the rail, driver controls from VREF and a device holding each bootsw cascode's source at vdd while tracking (notes on the series nodes, the driver level and the bootsw cascode). With them no device held more than 1.32 V for longer than 1 ns at typical and slow, and 58 devices held 1.320 to 1.322 V at fast, where vdd is 1.32 V. They were not adopted with G6. ``review_sampctl_stress``, which counts any duration, stays open.
+     - ``sampling_stress``, row ``review_sampling_stress``; ``sampctl_stress``, row ``review_sampctl_stress`` (both open).
    * - G9
      - major
      - A fresh-clone CI took 44.7 minutes on 8 cores, 1997 s of it the specification's rows and 610 s the faults, and each of the ten staircases took 15 to 18 minutes of wall time with ten sharing the cores.

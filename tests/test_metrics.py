@@ -201,6 +201,14 @@ class LinearityTests(unittest.TestCase):
 
 
 class RecordTests(unittest.TestCase):
+    def assert_refused(self, reader, path, cause):
+        """The case file exists, and reading it fails with the expected line and cause."""
+        self.assertTrue(path.is_file(), f"case file {path} is missing")
+        with self.assertRaises(RecordError) as caught:
+            reader(path)
+        print(f"  {caught.exception}")
+        self.assertIn(cause, str(caught.exception))
+
     def test_bad_code_records(self):
         print("checking that bad code records are refused")
         causes = {
@@ -214,13 +222,8 @@ class RecordTests(unittest.TestCase):
             "count_mismatch": "count_mismatch.rec:7: 4 rows but 5 declared",
         }
         for name, cause in causes.items():
-            path = CASES / f"{name}.rec"
             with self.subTest(name):
-                self.assertTrue(path.is_file(), f"case file {path} is missing")
-                with self.assertRaises(RecordError) as caught:
-                    read_code_record(path)
-                print(f"  {caught.exception}")
-                self.assertIn(cause, str(caught.exception))
+                self.assert_refused(read_code_record, CASES / f"{name}.rec", cause)
 
     def test_record_round_trip(self):
         print("checking that a record round-trips")
@@ -249,13 +252,8 @@ class RecordTests(unittest.TestCase):
             "empty": "empty.wrdata:1: empty waveform file",
         }
         for name, cause in causes.items():
-            path = CASES / f"{name}.wrdata"
             with self.subTest(name):
-                self.assertTrue(path.is_file(), f"case file {path} is missing")
-                with self.assertRaises(RecordError) as caught:
-                    read_wrdata(path, 4)
-                print(f"  {caught.exception}")
-                self.assertIn(cause, str(caught.exception))
+                self.assert_refused(lambda path: read_wrdata(path, 4), CASES / f"{name}.wrdata", cause)
         self.assertEqual(read_wrdata(CASES / "good.wrdata", 4).shape, (5, 4))
         with self.assertRaises(RecordError) as caught:
             read_wrdata(CASES / "good.wrdata", 3)

@@ -192,6 +192,6 @@ The comparators and their clock gating are drawn by layout/comparators.py with t
 
 - The sampling logic stresses its own devices beyond the supply range. sampctl_stress reads 1.75 V at fast against 1.32 V, 1.50 V of it from the kicked gate rail of the open top-plate switches and the rest from edge overshoots of the phase logic. The row review_sampctl_stress is open in signoff/pending.
 - The staircase on transistors takes more than 8 minutes of one core at every corner, which is open in signoff/pending.
-- The model leaves out the comparators' input capacitance and the wiring on the top plates (under 2 % of a half), so it understates the comparator errors at the input by up to 2 %. It also leaves out the ripple of VX and VREF, the charge injection of the top-plate switches (a common offset of both DACs) and any mismatch of the two halves' sampling distortion.
+- The model leaves out the comparators' input capacitance and the wiring on the top plates (under 2 % of a half), so it understates the comparator errors at the input by up to 2 %. It also leaves out the ripple of VX and VREF, the charge injection of the top-plate switches (a common offset of both DACs), the comparators' kickback into the floating top plates, the top-plate switches' leakage and any mismatch of the two halves' sampling distortion. On the agree staircase these show as the transistors reading 0.1 to 0.3 LSB above the model at TCMP1's first threshold, and at fast 0.3 LSB or more above it at the bottom end of the range.
 - Settling is modelled as one residue fraction for every bottom plate, taken from the largest capacitor's driver, and the preamplifier's memory as one fraction of the previous input, taken from an 8-LSB step.
 - Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis.

@@ -114,3 +114,7 @@ The CPU times below are of the ngspice process of each staircase, from `signoff 
 | fast, sample 2 (rerun) | 579 s | 81,746 | 1.5 to 6.2 | within 1 LSB |
 
 The load average counts the staircases themselves, two at a time. Typical mismatch samples 1 and 2 were not run as committed. The agree bench's staircases are the decks without mismatch above, run beside the model's block runs. The two staircases that were counted took 82,267 and 81,746 iterations, so most of the spread in CPU time is the cost of an iteration on the shared machine, and none was timed with the machine to itself. The longest, typical without mismatch, took 598 s (10.0 min), above the 8 minutes. At 5.1 ms an iteration, the lowest cost seen (on the cut deck), its 82,267 iterations would take about 420 s (7.0 min), but that is an estimate, not a measurement. No change was found that keeps every run going, so the run time stays in signoff/pending.
+
+## Step cap on the redrawn comparators
+
+With the comparators redrawn (common-centroid bpre loads with dummies, equal latch input stacks, tcmp drawn A B B A), fast mismatch sample 1 stopped on 'timestep too small' at 51.75 us, at a rising clock edge in the tenth conversion, with the rsil segments of the idle bpre beyond vmax in the failing iterations (`signoff sim signoff/whirladc.toml conv_stair --corner fast --samples 2`). Its first nine codes were each 2 LSB high, within the conversion_corners limit. The other eight staircases of that round and agree's at typical ran through. A 20 ns step cap, as the trial sampling network had needed, stopped agree's staircase at fast at 8.25 us instead, so the cap stays at 50 ns. The deck now puts 1 aF on every node (`.options cshunt=1e-18`), the value with which an earlier stop had cleared. With it the seven staircases that CI runs (typical without mismatch, samples 1 and 2 at each corner) and agree's three read their codes to the end, typical mismatch sample 1 and fast sample 1 2 LSB high at worst. The fast staircase without mismatch, which no row runs, then stopped at 51.75 us instead, so the stops still move with any change of the deck and are not cured.

@@ -13,4 +13,8 @@ While the bus rises to the input plus vdd, XMGD is off and the node between the 
 1. A weak device from the input to casc, gated by the bus, to hold casc at the input while tracking. This turned XMGC on for a low input, and the bus then drooped from 1.22 V to 0.87 V within 50 ns at fast (sampling_stress9_fast). It was removed.
 2. A minimum PMOS from vdd to casc, gated by trkb, holds casc at vdd while tracking. XMGC then holds the bus less vdd, at most the input, and XMGD holds vdd. It turns off as XMGD turns on when trk falls.
 
-Attempt 2 is in bootsw. Its figures are in the note Sampling start at full-scale steps.
+Attempt 2 removed the stress in the trial network. Its figures are in the note Sampling start at full-scale steps.
+
+## Status
+
+This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.

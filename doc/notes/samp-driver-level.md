@@ -20,4 +20,8 @@ A held bottom plate can then fall 0.32 V below vss before its pulldown reaches 1
 
 ## Results
 
-In sampling_stress at fast no driver device holds more than 1.12 V for longer than 1 ns. The figures of dacdrv_settle and dac_match are in the README's table of the sampling runs.
+In sampling_stress at fast no driver device holds more than 1.12 V for longer than 1 ns. The figures of dacdrv_settle and dac_match are in the note Sampling start at full-scale steps.
+
+## Status
+
+This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.

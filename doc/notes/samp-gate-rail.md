@@ -1,6 +1,6 @@
 # Kicked gate rail of the top-plate switches
 
-The open top-plate switches take their gate from a rail, tneg, that sits near -0.2 V while they are open (see the note Top-plate switch leakage at the fast corner). XMTR holds the rail at vss while the switches are closed and while their gate discharges. Once tsd falls, about 3 ns after the switches open and together with trk, two inverters later XCK pulls the rail down against XCR and the gate load (15 fF against 59 fF in the first form, 54 fF against 236 fF now). XMTR's gate (hold) comes from an inverter whose low side is the rail itself, so XMTR stays at zero gate-source voltage while the rail is negative.
+The open top-plate switches take their gate from a rail, tneg, that sits near -0.2 V while they are open (see the note Top-plate switch leakage at the fast corner). XMTR holds the rail at vss while the switches are closed and while their gate discharges. Once trk falls, two inverters later, XCK (15 fF) pulls the rail down against XCR (59 fF) and the gate load. XMTR's gate (hold) comes from an inverter whose low side is the rail itself, so XMTR stays at zero gate-source voltage while the rail is negative.
 
 ## Failure
 
@@ -26,26 +26,25 @@ With the 59 fF reservoir, vxgen_settle at fast read VX 10.2 mV below VREF/2 ten 
 
 The staircase at slow, mismatch sample 2, stopped on 'timestep too small' 3.9 ns after samp fell, where trk falls, the four gate buses discharge and the rail is kicked, all in the same few hundred picoseconds. The kick inverter now has 0.5 um channels, so the kick follows over a few nanoseconds, after the buses have settled. The same run then finished.
 
-## Device voltages
+## Device voltages (open)
 
 ### Failure
 
-The sampctl_stress testbench takes the largest gate-source, gate-drain or drain-source voltage of every sampctl device over one conversion with DAC A's tops at -0.14 V and 1.14 V in the first step. With the rail described above it read 1.75 V at fast and 1.64 V at typical (worst device XMC3, drain to source), against the 1.32 V top of the supply range, so the row review_sampctl_stress is listed in signoff/pending.
+The sampctl_stress testbench takes the largest gate-source, gate-drain or drain-source voltage of every sampctl device over one conversion with DAC A's tops at -0.14 V and 1.14 V in the first step. It reads 1.75 V at fast and 1.64 V at typical (`signoff sim signoff/whirladc.toml sampctl_stress --corner CORNER`, worst device XMC3, drain to source), against the 1.32 V top of the supply range, so the row review_sampctl_stress is listed in signoff/pending.
 
 ### Cause
 
-Two kinds of stress add up. While the switches are open, the gate pulldown (XMTGC, XMTGD), the boost switch XMTSW, the recharge device XMTCH and the hold inverter (XMHP, XMHN) each have vdd on one terminal and the kicked rail on another, 1.50 V at fast for about 4.5 us of every conversion. Besides that, the logic of the sampling phases overshoots the rails at its edges. At fast, tsd1 reached 1.49 V and tsd -0.43 V for under a nanosecond as tsl rose, coupled through the 3 um gates of XMC1 and XMC4. The boost's base plate and pass gate dip to -0.37 V as the boost starts, and the inner nodes of the series pairs were pumped about 0.1 V beyond the rails while both devices were off.
+Two kinds of stress add up. While the switches are open, the gate pulldown (XMTGC, XMTGD), the boost switch XMTSW, the recharge device XMTCH and the hold inverter (XMHP, XMHN) each have vdd on one terminal and the kicked rail on another, 1.50 V at fast for about 4.5 us of every conversion. Besides that, the logic of the sampling phases overshoots the rails at its edges. At fast, tsd1 reaches 1.49 V and tsd -0.43 V for under a nanosecond as tsl rises, coupled through the 3 um gates of XMC1 and XMC4 (1.73 V across XMC1 to XMC4 and XMD5). The boost's base plate and pass gate dip to -0.37 V as the boost starts (1.60 V on XMTPU and XMTPD), and the inner nodes of the series pairs (pe, ng, ne, na) are pumped about 0.1 V beyond the rails while both devices are off (1.47 V).
 
 ### Attempts
 
-The first two attempts moved the rail-side devices between the rail and a flying supply tpos, held at vdd above the rail by a 79 fF capacitor that is charged in track and kicked down with the rail. XMTGC's gate went to tpos, XMTGD and the hold inverter were driven from inverters on tpos, and the boost went to a node tsh with its own cascoded pulldown and a PMOS pass device to ts. The third takes every high level that meets the rail from vref (1.0 V at every corner) instead of vdd.
+Both attempts moved the rail-side devices between the rail and a flying supply tpos, held at vdd above the rail by a 79 fF capacitor that is charged in track and kicked down with the rail. XMTGC's gate went to tpos, XMTGD and the hold inverter were driven from inverters on tpos, and the boost went to a node tsh with its own cascoded pulldown and a PMOS pass device to ts.
 
 | attempt | change | stress_max_v |
 |---|---|---|
 | 1 | flying supply, boost node tsh, 34 fF kick | 1.737 V at fast, 1.625 V at typical |
 | 2 | as 1 with a 30 fF kick and a 0.3 um tpos charger | 1.732 V at fast, 1.624 V at typical, 1.489 V at slow |
-| 3 | boost charged to vref, XMTGC's gate, tslb, the pass gate's pull-up, the hold inverter and the kick inverter on vref, 54 fF kick | see below |
 
-Attempt 2 took the rail-side devices to at most 1.26 V at typical and 1.18 V at slow, but the staircase at typical stopped on 'timestep too small' at 21.254 us, and the logic's edge overshoots were unchanged, so it was not adopted.
+Attempt 2 took the rail-side devices to at most 1.26 V at typical and 1.18 V at slow, kept review_top_leakage (0.045 LSB at fast), the sampling order, vx_settling and the bootsw rows met, and cut the rail's drift over a conversion at fast from 78 mV to 28 mV. The logic's edge overshoots were unchanged, so the row stayed missed at every corner. The staircase at typical with attempt 2 read codes 647, 0 and 428 and then stopped on 'timestep too small' at 21.254 us, 4 ns after a rising clock edge, and that stop was not traced. Attempt 2 was therefore not adopted, and sampctl keeps the rail described above.
 
-Attempt 3 is in sampctl, together with the new start of sampling (see the note Sampling start at full-scale steps) and the capacitor delays and reordered series pairs of the note Delay cells and series pairs of sampctl. The rail devices then see vref plus the kick, about 1.18 V. The boost now lifts the gate to about vx + 0.8 vref at every corner. The figures are in the note Sampling start at full-scale steps.
+Meeting the row needs the delay cells and the series pairs of the sampling logic redesigned as well as the rail. The testbench holds the input at one level, so a full-scale step between two samples, which moves a floating top plate by close to 1 V before its switch closes, was not run.

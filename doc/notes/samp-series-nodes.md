@@ -11,3 +11,7 @@ The delay came from 3 um channels, whose gate capacitance coupled the edge of ts
 ## Fix
 
 The delay now comes from 0.5 um devices charging 38 fF cap_cmim on tsd1 and tsd, as in a trial of the review. In every series pair the input that switches first sits next to the rail, so the inner node is left at the output's level, between the rails, when the second device turns off. The capacitors on the inner nodes were removed. The old series pair of the top-plate NAND is gone, because samp now drives the top plates through a plain inverter.
+
+## Status
+
+This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.

@@ -35,6 +35,6 @@ These are `signoff sim signoff/whirladc.toml sampctl_leak --corner CORNER` runs 
 
 On the drawn comparators of commit 91fd671, the staircase at fast without mismatch read 1 for code 0 with the kicked rail and 2 with the first cut's sampctl, in otherwise equal decks. Both read most other codes 1 high as well, so that remaining LSB is not leakage. sampctl_edges still meets its order rows with the rail in place: top_to_switch_ns 3.66 at slow and 3.35 at fast.
 
-## Rail stress
+## Still open
 
-The kicked rail put vdd plus the kick across some gate oxides while the switches were open, 1.50 V at fast on XMTGC, XMTGD, XMTSW, XMTCH and the hold inverter. Those devices now take their high level from vref, as described in the note Kicked gate rail of the top-plate switches. The top-plate switches are four times wider than in the table above, so they leak more (see the note Sampling start at full-scale steps for review_top_leakage).
+The kicked rail puts vdd plus the kick across some gate oxides while the switches are open, 1.50 V at fast on XMTGC, XMTGD, XMTSW, XMTCH and the hold inverter. The sampctl_stress testbench measures it, and the attempts to remove it are in the note Kicked gate rail of the top-plate switches.

@@ -24,4 +24,4 @@ Not found. The stop does not move with the tracking start, so it is not traced t
 
 ## Status
 
-With the staircase's 50 ns step cap, conversion_typical and power are not measured on this network. The sampling network does not replace the committed one until the staircase finishes with it.
+With a 20 ns step cap the trial network still stopped the staircase at slow without mismatch (15.75 us) and in slow mismatch sample 1 (30.75 us), and agree's staircases at typical and slow stopped too, each at a rising clock edge in cycle 0. The trial network was therefore not adopted, and the staircase keeps its 50 ns step cap with the first cut's sampling network.
