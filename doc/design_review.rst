@@ -125,8 +125,8 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - G1
      - major
      - agree replayed a noiseless model without mismatch on the ten code centres, each 0.5 LSB from an edge, so both sides gave the ideal code whatever the model's errors. The model still matched exactly with ternary offsets of +-25 mV, BCMP's offset sign swapped, the settling residue x1000 or the preamplifier's memory x20.
-     - agree converts its own staircase: 103.7, 103.9, 104.1 and 104.3 LSB about TCMP1's first threshold (codes 427 and 428), -4.3 and -3.7 LSB about the binary carry (319 and 320), and 0.3 LSB either side of both ends (codes 0 and 1, 646 and 647). It prints codes_differ (all ten inputs) and codes_differ_far (the inputs 0.3 LSB from their edge), and a model error above 0.3 LSB of either sign changes a code at every edge. In ``signoff sim signoff/whirladc.toml agree --corner typical`` on commit 7d76f69, codes_differ_far was 0 and codes_differ 1: 103.9 LSB read 428 on transistors and 427 in the model, so the transistors sit 0.1 to 0.3 LSB above the model there. An earlier form with -4.1 LSB read 320 against 319, the same direction. The slip ``tests/faults/model_levels_slip.patch`` (the plan's 647 levels in place of 648, so the replay scales its input by 648/647 and clamps at 646), applied to a copy outside CI, gave codes_differ_far 2 at typical (-322.7 LSB read 0, 323.3 LSB read 646). It is not a ``[[fault]]``, because a fault reruns its row at every corner and agree holds a staircase.
-     - ``agree``, row ``review_agree_edges`` (0 codes, every corner); row ``model_agreement`` is unchanged.
+     - agree converts its own staircase: 103.7, 103.9, 104.1 and 104.3 LSB about TCMP1's first threshold (codes 427 and 428), -4.3 and -3.7 LSB about the binary carry (319 and 320), and 0.3 LSB either side of both ends (codes 0 and 1, 646 and 647). It prints codes_differ (all ten inputs) and codes_differ_far (the inputs 0.3 LSB from their edge), and a model error above 0.3 LSB of either sign changes a code at every edge. In ``signoff sim signoff/whirladc.toml agree --corner typical`` on commit 7d76f69, codes_differ_far was 0 and codes_differ 1: 103.9 LSB read 428 on transistors and 427 in the model, so the transistors sit 0.1 to 0.3 LSB above the model there. An earlier form with -4.1 LSB read 320 against 319, the same direction. At fast, -323.3 LSB read code 1 on transistors and 0 in the model, also with the staircase at reltol 1e-4, so codes_differ_far is 1 there and the row is listed in ``signoff/pending`` with the cause not traced. The slip ``tests/faults/model_levels_slip.patch`` (the plan's 647 levels in place of 648, so the replay scales its input by 648/647 and clamps at 646), applied to a copy outside CI, gave codes_differ_far 2 at typical (-322.7 LSB read 0, 323.3 LSB read 646). It is not a ``[[fault]]``, because a fault reruns its row at every corner and agree holds a staircase.
+     - ``agree``, row ``review_agree_edges`` (0 codes, every corner; open at fast); row ``model_agreement`` is unchanged.
    * - G2
      - major
      - The guards of tcmp_offset, bcmp_offset, tcmp_noise and bcmp_noise only printed a missing vector, which is a warning, so ngspice exited 0. A tcmp with a 100 mV offset at fast gave the model -79.96 mV, the end of the search range, and a BCMP search that ended at its range limit still gave an SNDR.

@@ -37,7 +37,7 @@ def figure_at(run, row, corner):
                                              and "sample" not in folder.name)]
     if len(folders) != 1:
         return None
-    for log in ("run.log", "command.log"):
+    for log in ("run.log", "command.log", "post.log"):
         path = folders[0] / log
         if path.exists():
             values = [match.group(2) for match in map(FIGURE.match, path.read_text().splitlines())

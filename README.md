@@ -34,7 +34,7 @@ Every block exists on transistors, and the three comparators and their clock gat
 
 ## Results
 
-Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 0bbf930 in a fresh clone, which exited 0 after 1487 s (24.8 minutes) on 8 cores and printed signoff/pending. A later `bash .ci/run` of commit ec8d2df, which only shares code between the model benches, exited 0 after 1439 s (24.0 minutes) and printed the same figures. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
+Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit ddb1561 in a fresh clone with an empty HOME, which exited 0 after 1831 s (30.5 minutes) on 8 cores and printed signoff/pending. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
 
 whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pending, and its three planted faults caught (t1_unit_dropped by review_dac_weights, bootsw_base_on_vss by sndr, seq_lsb_from_trial by sequencer_bench). comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault bpre_open_load caught.
 
@@ -42,38 +42,42 @@ whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pend
 |---|---|---|---|---|
 | power (conv_stair) | at most 12 uW | 8.38 uW | typical | transistors, extracted comparators |
 | power_stretch | at most 6 uW | 8.38 uW (missed, stretch) | typical | transistors, extracted comparators |
-| binary_decision (bcmp_delay) | at most 50 ns | 3.55 ns | slow | extracted |
-| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.52 mV | fast | extracted tcmp, mismatch |
-| binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.269 mV rms | fast | extracted |
-| ternary_energy (tcmp_energy) | at most 150 fJ | 92.8 fJ | typical | extracted |
-| sndr (model) | at least 54 dB | 56.38 dB | fast | model |
-| sndr_stretch | at least 55.5 dB | 56.38 dB (met, stretch) | fast | model |
-| offset_tolerance (model) | at most 1 dB | 0.093 dB | fast | model |
+| binary_decision (bcmp_delay) | at most 50 ns | 3.62 ns | slow | extracted |
+| ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.48 mV | fast | extracted tcmp, mismatch |
+| binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.265 mV rms | fast | extracted |
+| ternary_energy (tcmp_energy) | at most 150 fJ | 96.0 fJ | typical | extracted |
+| sndr (model) | at least 54 dB | 56.35 dB | fast | model |
+| sndr_stretch | at least 55.5 dB | 56.35 dB (met, stretch) | fast | model |
+| offset_tolerance (model) | at most 1 dB | -0.004 dB (SNDR rose) | slow | model |
 | conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | transistors, sequencer co-simulated |
-| conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 1 LSB | typical sample 1 | transistors, mismatch |
-| model_agreement (agree) | at most 1 LSB | 0 LSB | every corner | model against transistors |
+| conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 2 LSB | typical sample 1, fast sample 1 | transistors, mismatch |
+| model_agreement (agree) | at most 1 LSB | 1 LSB | every corner | model against transistors |
+| review_agree_edges (G1) | 0 codes | 0, 0, 1 (missed at fast, in signoff/pending) | fast | model against transistors |
 | sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
 | sequencer_route (seq_flow) | 0 violations | 0 | no corner | stock OpenROAD flow |
 | sequencer_setup, sequencer_hold (seq_flow, 5 % derate) | at least 0 ns | 3.61 ns, 0.129 ns | worst of slow and fast Liberty | routed, extracted parasitics |
 | review_dac_weights (R4) | at most 0.05 LSB | 0.005 LSB | slow | schematic netlist |
-| review_dac_match (R1) | at most 0.2 LSB | 0.093 LSB | fast | transistors |
+| review_dac_match (R1) | at most 0.2 LSB | 0.092 LSB | fast | transistors |
 | review_ternary_settling (R3) | at most 0.3 LSB | 0.013 LSB | slow | transistors |
 | review_top_to_switch (R2) | at least 2 ns | 3.36 ns | fast | transistors |
 | review_top_leakage (F1) | at most 0.25 LSB | 0.031 LSB | fast | transistors |
 | review_preamp_memory (F2) | at most 0.1 LSB | 0.0052 LSB | fast | extracted |
-| review_bcmp_offset (C1, no mismatch) | at most 0.5 mV | 0.33 mV | fast | extracted |
-| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.531 mV rms | fast | extracted |
+| review_bcmp_offset (C1, no mismatch) | at most 0.5 mV | 0.137 mV | fast | extracted |
+| review_tcmp_noise (R3, .noise estimate) | at most 0.6 mV rms | 0.522 mV rms | fast | extracted |
 | review_sampctl_stress (C3) | at most 1.32 V | 1.75 V (missed, in signoff/pending) | fast | transistors |
+| review_sampling_stress (G6 to G8, held over 1 ns) | at most 1.32 V | 1.65 V (missed at every corner, in signoff/pending) | fast | transistors |
 | bootsw_ron | at most 500 ohm | 418 ohm | slow | transistors |
 | bootsw_thd | at most -70 dBc | -84.9 dBc | fast | transistors |
 | dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | transistors |
 | vx_settling | at most 10 mV | 5.28 mV | fast | transistors |
 
-The model's radix-3 peer (six ternary steps, two comparators deciding every step, no over-range) reached 47.0 dB in the same runs, and 29.3 dB under the offset test, where whirladc lost at most 0.093 dB. The model's Monte Carlo of 1,000 dies at fast (`make yield`, run outside CI on the cells and converter replay of this commit) passed every die, with SNDR from 55.70 dB.
+The model's radix-3 peer (six ternary steps, two comparators deciding every step, no over-range) reached 50.0 dB at fast in the same runs, and 29.3 dB under the offset test, where whirladc lost nothing (its SNDR rose by up to 0.02 dB). The model now runs its noise, timing, settling, memory and sampling blocks on the nominal corner and only the offsets on its mismatch die, which raised the peer from the 47.0 dB of earlier runs. The model's Monte Carlo yield (`make yield`) was not rerun on these cells.
 
-The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical, and the agree bench's own staircases read every code exactly at slow and fast too. Mismatch sample 2 read every code exactly at typical and slow, and every code one high at fast except 647. Mismatch sample 1 read eight of the ten codes one low at typical and slow, and three at fast. That is the binary comparator's offset in each sample.
+The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical. With mismatch most codes read one or two high (sample 1 two high at typical and fast), which is the binary comparator's offset in each sample.
 
-The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run outside CI on the cells of this run). All 120 rows were met.
+The agree bench converts its own staircase, with inputs 0.1 and 0.3 LSB beside four code edges, so that a model error above 0.3 LSB changes a code. The model and the transistors agreed on every input 0.3 LSB from its edge at typical and slow. At fast the input 0.3 LSB below the bottom end's edge read code 1 on transistors and 0 in the model, so review_agree_edges is open there (signoff/pending).
+
+The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run outside CI on the cells of an earlier commit, before the comparators were redrawn). All 120 rows were met there, and they were not rerun.
 
 ### Drawn comparators
 
@@ -88,16 +92,17 @@ layout/comparators.py draws the cells with the kit's PCells. Input pairs are com
 
 ### Run time
 
-In this CI run the checks of whirladc.toml took 1114 s for the rows and 317 s for the faults, those of comparators.toml about 30 s, and the whole of `bash .ci/run` 1487 s (24.8 minutes), under the 30-minute aim. The benches ran side by side on 8 cores, so their wall times below are longer than one core alone would take.
+In the CI run of commit ddb1561 the rows of whirladc.toml took 1427 s, its faults 326 s, comparators.toml about a minute, and the whole of `bash .ci/run` 1831 s (30.5 minutes) on 8 cores, at the 30-minute aim. The benches ran side by side on the 8 cores, so the wall times below, read from each run folder's file times, are longer than one core alone would take.
 
 | bench | typical | slow | fast |
 |---|---|---|---|
-| conv_stair, no mismatch | 558 s | | |
-| conv_stair, samples 1 and 2 | 557 and 566 s | 557 and 512 s | 580 and 569 s |
-| agree (its own staircase beside the block runs) | 568 s | 503 s | 511 s |
-| model (block runs on two workers, then the replay) | 204 s | 206 s | 195 s |
+| conv_stair, no mismatch | 721 s | | |
+| conv_stair, samples 1 and 2 | 711 and 708 s | 658 and 668 s | 701 and 709 s |
+| agree (its own staircase beside the block runs) | 707 s | 641 s | 641 s |
+| sampling_stress | 220 s | 211 s | 208 s |
+| model (block runs on two workers, then the replay) | 268 s | 277 s | 261 s |
 
-The slowest staircase alone took 8.8 minutes of one core in the last measurement (fast, mismatch sample 2, before the tcmp change of this run), above the 8 minutes that the review set. This is listed in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md).
+A staircase takes about 82,000 Newton iterations. Measured as CPU time of its ngspice process on this 8-core machine (`nproc`) with other runs sharing it, typical without mismatch took 598 s and fast mismatch sample 2 between 462 and 579 s, above the 8 minutes of one core that the review set. None was timed with the machine to itself, so the run time stays in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md).
 
 ## Quick start
 
