@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.blocks import BlockError, Corner, bench_deck, parameters, run_deck  # noqa: E402
+from model.blocks import LSB_V, BlockError, Corner, bench_deck, parameters, run_deck  # noqa: E402
 from model.converter import WHIRLADC, Converter  # noqa: E402
 from model.search import ideal_code  # noqa: E402
 
@@ -48,9 +48,10 @@ def input_source(name, node, levels):
 
 def edge_staircase(deck, inputs_lsb):
     """The staircase deck with agree's inputs and expected codes in place of its own."""
-    if len(inputs_lsb) != len(staircase_codes(deck)):
-        raise BlockError(f"conv_stair converts {len(staircase_codes(deck))} codes, agree has {len(inputs_lsb)}")
-    volts = [x * 2 / 648 for x in inputs_lsb]
+    conversions = len(staircase_codes(deck))
+    if len(inputs_lsb) != conversions:
+        raise BlockError(f"conv_stair converts {conversions} codes, agree has {len(inputs_lsb)}")
+    volts = [x * LSB_V for x in inputs_lsb]
     for name, node, sign in (("Vinp", "vinp", 1), ("Vinn", "vinn", -1)):
         pattern = re.compile(rf"^{name} {node}_src 0 pwl\(.*\n(?:\+.*\n)*", re.MULTILINE | re.IGNORECASE)
         if len(pattern.findall(deck)) != 1:

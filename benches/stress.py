@@ -257,11 +257,11 @@ def measure(devices, time, columns, windows):
         terminals = [voltage(net) for net in nets]
         pairs = {}
         for pair, first, second in PAIRS:
-            span_time, wave = clip(time, terminals[first] - terminals[second], start, stop)
+            difference = terminals[first] - terminals[second]
+            span_time, wave = clip(time, difference, start, stop)
             above = 0.0
             for window_start, window_stop in windows:
-                part_time, part = clip(time, terminals[first] - terminals[second],
-                                       window_start, window_stop)
+                part_time, part = clip(time, difference, window_start, window_stop)
                 above = max(above, time_above(part_time, part, LIMIT_V))
             pairs[pair] = (float(np.max(np.abs(wave))), sustained(span_time, wave), above)
         results.append((path, block, pairs))

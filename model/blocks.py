@@ -51,6 +51,11 @@ def checked_offset(bench, offset_mv):
     return offset_mv
 
 
+def die_label(seed):
+    """How a block run's die is named in the log: its mismatch seed, or nominal."""
+    return "nominal" if seed is None else f"mismatch seed {seed}"
+
+
 class Corner:
     """The corner that signoff hands a command bench: header, netlist and run folder."""
 
@@ -187,8 +192,7 @@ class Runs:
     def run(self):
         def one(job):
             name, bench, seed, edits, extra, figures = job
-            die = "nominal" if seed is None else f"mismatch seed {seed}"
-            print(f"blocks: running {name} ({bench}, {die})", flush=True)
+            print(f"blocks: running {name} ({bench}, {die_label(seed)})", flush=True)
             deck = bench_deck(self.corner, bench, self.header(seed), edits, extra)
             return name, run_deck(self.folder / name, deck, figures)
 
@@ -240,8 +244,7 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     def offset(name, seed):
         at_vx_mv = checked_offset("tcmp_offset", figures[f"{name}_offset"]["offset_mv"])
         at_low_mv = checked_offset("tcmp_offset", figures[f"{name}_offset_cm"]["offset_mv"])
-        die = f"mismatch seed {seed}" if mismatch else "nominal"
-        source[f"{name}_offset"] = (f"tcmp_offset trim search, {die}: "
+        source[f"{name}_offset"] = (f"tcmp_offset trim search, {die_label(seed if mismatch else None)}: "
                                     f"{at_vx_mv:.3f} mV at 0.5 V, {at_low_mv:.3f} mV at {CM_LOW_V} V")
         return offset_and_slope(at_vx_mv, at_low_mv)
 
@@ -252,8 +255,8 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
         lower_offset, lower_slope = upper_offset, upper_slope
         source["lower_offset"] = "same as the upper comparator, since both are one cell without mismatch"
     binary_offset = checked_offset("bcmp_offset", figures["binary_offset"]["offset_mv"]) * 1e-3
-    die = f"mismatch seed {SEED_BINARY}" if mismatch else "nominal"
-    source["binary_offset"] = f"bcmp_offset trim search, {die}: {binary_offset * 1e3:.3f} mV"
+    source["binary_offset"] = (f"bcmp_offset trim search, {die_label(SEED_BINARY if mismatch else None)}: "
+                               f"{binary_offset * 1e3:.3f} mV")
 
     # noise from .noise estimates
     if not noise:
