@@ -6,7 +6,7 @@ COSIM_DIR  := build/cosim
 COSIM_LIB  := $(COSIM_DIR)/whirladc_seq_cosim.so
 SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test unit stair review crossings cosim dacarray dac-match seq-tb seq-synth seq-flow layout kit-rules model yield plots datasheet clean
+.PHONY: all test unit stair held dies review crossings cosim dacarray dac-match seq-tb seq-synth seq-flow layout kit-rules model yield plots datasheet clean
 
 # Packages that the model and plots import, where .ci/run or `make plots` installs them
 export PYTHONPATH := $(CURDIR)/build/pylib$(if $(PYTHONPATH),:$(PYTHONPATH))
@@ -30,6 +30,18 @@ unit:
 # Convert the ten-step staircase at typical and print the codes
 stair: cosim
 	signoff sim $(CONFIG) conv_stair --corner typical --samples 0
+
+# Convert the held-out staircase at slow on the two dies where it first stopped
+held: cosim
+	signoff sim $(CONFIG) conv_held --corner slow --samples 2 --seed 11 -j 2 --out build/held_slow
+
+# Convert the staircase at slow on six fresh mismatch dies, two for each seed
+DIE_SEEDS ?= 21 22 23
+dies: cosim
+	for seed in $(DIE_SEEDS); do \
+	    signoff sim $(CONFIG) conv_stair --corner slow --samples 2 --seed $$seed -j 2 \
+	        --out build/dies_$$seed || exit 1; \
+	done
 
 # Run the design review's benches at their corners
 review: cosim

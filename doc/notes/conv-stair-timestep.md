@@ -118,3 +118,23 @@ The load average counts the staircases themselves, two at a time. Typical mismat
 ## Step cap on the redrawn comparators
 
 With the comparators redrawn (common-centroid bpre loads with dummies, equal latch input stacks, tcmp drawn A B B A), fast mismatch sample 1 stopped on 'timestep too small' at 51.75 us, at a rising clock edge in the tenth conversion, with the rsil segments of the idle bpre beyond vmax in the failing iterations (`signoff sim signoff/whirladc.toml conv_stair --corner fast --samples 2`). Its first nine codes were each 2 LSB high, within the conversion_corners limit. The other eight staircases of that round and agree's at typical ran through. A 20 ns step cap, as the trial sampling network had needed, stopped agree's staircase at fast at 8.25 us instead, so the cap stays at 50 ns. The deck now puts 1 aF on every node (`.options cshunt=1e-18`), the value with which an earlier stop had cleared. With it the seven staircases that CI runs (typical without mismatch, samples 1 and 2 at each corner) and agree's three read their codes to the end, typical mismatch sample 1 and fast sample 1 2 LSB high at worst. The fast staircase without mismatch, which no row runs, then stopped at 51.75 us instead, so the stops still move with any change of the deck and are not cured.
+
+## Cause of the stops
+
+The stops were traced on two cut decks. The first is the trial sampling network at slow without mismatch, cut at 15.8 us, which stops at 15.75 us on the clock's breakpoint where tracking starts in cycle 0 (J1). The second is the landed network at slow in mismatch sample 110002 (`--samples 2 --seed 11`) on the held-out staircase of the codes 216 215 432 431 72 646 1 599 504 503, cut at 13.5 us, which stops at 12.7631 us (J6). In J6 both ternary latches were in a slow regeneration 13 ns after the clock's rise, with accepted steps of 1.05, 1.41 and 1.65 ns. The next step, between 1.6 and 3.3 ns, failed to converge.
+
+With `set ngdebug` both cut decks print 'non-convergence, node vdd is nan' for every later attempt. In J6 the rsil segments of both preamplifiers first report voltages beyond vmax (9.9e9 V), and a DC sweep of one segment showed its current saturating near 18 A above about 1e5 V, so its conductance vanishes and Newton runs away. ngspice 45 evaluates its OSDI devices (PSP103 and r3_cmc) at the last Newton iterate and gives them no prediction for a new time point, and after a rejected step the iteration restarts from that last iterate, because the build carries no predictor. Once one attempt has diverged, every smaller step therefore starts from NaN and fails, until the step falls below 5e-19 s and the run stops with 'cause unrecorded'. The J6 stop took 1,212 Newton iterations at its last time point, about twelve attempts of the 100 that ngspice allows each, where a healthy step of 1e-15 s converges in two or three. J1's cut deck stopped after 21,007 iterations in all, 1,313 of them at the last time point.
+
+The stop is therefore the simulator's. The circuit was not changed for it, and it is listed in signoff/pending.
+
+## Restart past a stop
+
+benches/stair.py runs the staircase deck, and where ngspice stops it runs the whole deck again with a source on a node of its own whose corners fall every 0.5 ns for 30 ns either side of the stop. ngspice takes a breakpoint at every corner, so the step through the event stays below about 0.2 ns, and the run up to the window follows the first one exactly. A second stop adds a second window, and a third restart is the last. A stop inside an earlier window fails the bench, and so does a run that prints no iteration count. The bench prints `restarts` and `newton_iterations`, the sum over every run. agree's staircase runs through the same function, and conv_held (`make held`) runs the held-out staircase.
+
+| case | before | with the restart |
+|---|---|---|
+| J1 cut deck, trial network, slow, to 15.8 us | stopped at 15.75 us, 21,007 iterations | ran through, 21,200 iterations |
+| J6, held-out staircase, slow sample 110002 | stopped at 12.7631 us, 34,264 iterations | one restart, 77,991 iterations in the second run, every code 1 LSB high, 6.705 uW |
+| held-out staircase, slow sample 110001 | | ran through without a restart, 75,779 iterations |
+
+These figures come from `make held` on the landed network (`signoff sim signoff/whirladc.toml conv_held --corner slow --samples 2 --seed 11`) and from the cut decks run alone.
