@@ -68,7 +68,7 @@ Xseq clk rst_n d1 d2 db samp en_t en_b en_p
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .control
 run
-rusage traniter
+rusage totiter
 
 * read each code in the cycle 0 that follows its conversion
 compose expected values 647 0 428 427 324 323 212 211 555 100

@@ -14,20 +14,22 @@ from model.search import LEVELS, ideal_code  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# the staircase holds each input from cycle 1 of the conversion before
+# the staircase converts every 5 us and holds each input from cycle 1 of the conversion before
 FIRST_EDGE_NS = 6050
 STEP_NS = 5000
 EDGE_NS = 100
 
-# Rerun a stopped staircase with the step broken every 0.5 ns for 30 ns either side of each stop.
+# Rerun a stopped staircase with the step broken every 0.5 ns from 10 ns before each stop to 20 ns
+# after it, and at the same point of every later conversion, where the same event comes again.
 # ngspice restarts a rejected step of its OSDI devices from the last, diverged iterate, so once a
 # step diverges every smaller one fails too. Small steps through the event keep the first one from
-# diverging, and the run up to the window is the same as the one that stopped.
+# diverging, and the run up to the first window is the same as the one that stopped.
 RESTARTS = 3
-WINDOW_NS = 30
+BEFORE_NS = 10
+AFTER_NS = 20
 SPACING_NS = 0.5
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
-ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(\d+)", re.MULTILINE)
+ITERATIONS = re.compile(r"^Total iterations\s*=\s*(\d+)", re.MULTILINE)
 
 
 def staircase_codes(deck_text):
@@ -73,22 +75,39 @@ def centre(code):
     return code - LEVELS / 2 + 0.5
 
 
-def step_windows(stops_s):
-    """A source on a node of its own whose corners break the step around each earlier stop."""
+def window_centres(stops_s, end_s):
+    """Each stop and the same point of every later conversion up to the end of the run."""
+    centres = []
+    for stop in stops_s:
+        count = int((end_s - stop) / (STEP_NS * 1e-9)) + 1
+        centres += [stop + k * STEP_NS * 1e-9 for k in range(count)]
+    return sorted(set(round(centre, 13) for centre in centres))
+
+
+def step_windows(centres_s):
+    """A source on a node of its own whose corners break the step about each centre."""
     points = [(0.0, 0)]
-    for stop in sorted(stops_s):
-        first = max(stop * 1e9 - WINDOW_NS, points[-1][0] + SPACING_NS)
-        count = int((stop * 1e9 + WINDOW_NS - first) / SPACING_NS) + 1
+    for centre in sorted(centres_s):
+        first = max(centre * 1e9 - BEFORE_NS, points[-1][0] + SPACING_NS)
+        count = int((centre * 1e9 + AFTER_NS - first) / SPACING_NS) + 1
         points += [(first + k * SPACING_NS, k % 2) for k in range(count)]
     text = " ".join(f"{time:.2f}n {level}" for time, level in points)
     return f"Vsteps steps 0 pwl({text})\nRsteps steps 0 1k\n"
 
 
-def with_windows(deck, stops_s):
-    """The deck with step windows about the given stops, just above its .tran line."""
-    if not stops_s:
+def end_time(deck):
+    """Stop time of the deck's .tran line, in s."""
+    match = re.search(r"^\.tran\s+\S+\s+([0-9.]+)n\b", deck, re.MULTILINE)
+    if not match:
+        raise BlockError("conv_stair: no .tran line with its stop time in ns")
+    return float(match.group(1)) * 1e-9
+
+
+def with_windows(deck, centres_s):
+    """The deck with step windows about the given centres, just above its .tran line."""
+    if not centres_s:
         return deck
-    deck, count = re.subn(r"^(\.tran\s)", lambda m: step_windows(stops_s) + m.group(1), deck,
+    deck, count = re.subn(r"^(\.tran\s)", lambda m: step_windows(centres_s) + m.group(1), deck,
                           count=1, flags=re.MULTILINE)
     if count != 1:
         raise BlockError("conv_stair: no .tran line")
@@ -116,10 +135,11 @@ def run_staircase(folder, deck, names, report=print, windows_s=()):
 
     Returns the figures of the run that went through, the stop times of those that didn't and the
     Newton iterations of every run."""
+    end_s = end_time(deck)
     stops, iterations = [], []
     for attempt in range(RESTARTS + 1):
-        returncode, printed, log = run_once(folder / f"run_{attempt}",
-                                            with_windows(deck, list(windows_s) + stops))
+        centres = sorted(set(windows_s) | set(window_centres(stops, end_s)))
+        returncode, printed, log = run_once(folder / f"run_{attempt}", with_windows(deck, centres))
         found = ITERATIONS.search(log)
         iterations.append(int(found.group(1)) if found else None)
         stop = STOP.search(log)
@@ -131,8 +151,8 @@ def run_staircase(folder, deck, names, report=print, windows_s=()):
         time = float(stop.group(1))
         report(f"stair: run {attempt} stopped on 'timestep too small' at {time * 1e6:.4f} us "
                f"after {iterations[-1]} Newton iterations")
-        if any(abs(time - earlier) < SPACING_NS * 1e-9 for earlier in stops):
-            raise BlockError(f"{folder}: stopped again at {time * 1e6:.4f} us inside its step window")
+        if any(-BEFORE_NS <= (time - centre) * 1e9 <= AFTER_NS for centre in centres):
+            raise BlockError(f"{folder}: stopped again at {time * 1e6:.4f} us inside a step window")
         stops.append(time)
     raise BlockError(f"{folder}: stopped in all {RESTARTS + 1} runs, at "
                      + ", ".join(f"{t * 1e6:.4f} us" for t in stops))

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 from model.blocks import BlockError  # noqa: E402
-from stair import RESTARTS, SPACING_NS, WINDOW_NS, run_staircase, step_windows  # noqa: E402
+from stair import AFTER_NS, BEFORE_NS, RESTARTS, SPACING_NS, run_staircase, step_windows  # noqa: E402
 
 NAMES = ["code_0", "power_uw"]
 
@@ -41,13 +41,13 @@ class RestartTests(unittest.TestCase):
         return run_staircase(Path(self.folder.name), text, NAMES, self.messages.append)
 
     def test_window_spans_the_stop(self):
-        print("checking that a step window has a corner every 0.5 ns for 30 ns about a stop")
+        print("checking that a step window has a corner every 0.5 ns from 10 ns before a stop to 20 ns after it")
         source = step_windows([12.7631e-6])
         times = source.split("pwl(")[1].split(")")[0].split()[::2]
         corners = [float(value.rstrip("n")) for value in times][1:]
-        self.assertAlmostEqual(corners[0], 12763.1 - WINDOW_NS, places=1)
-        self.assertGreaterEqual(corners[-1], 12763.1 + WINDOW_NS - SPACING_NS)
-        self.assertEqual(len(corners), int(2 * WINDOW_NS / SPACING_NS) + 1)
+        self.assertAlmostEqual(corners[0], 12763.1 - BEFORE_NS, places=1)
+        self.assertGreaterEqual(corners[-1], 12763.1 + AFTER_NS - SPACING_NS)
+        self.assertEqual(len(corners), int((BEFORE_NS + AFTER_NS) / SPACING_NS) + 1)
 
     def test_run_without_stop(self):
         print("checking that a run that goes through is not restarted")
@@ -66,18 +66,24 @@ class RestartTests(unittest.TestCase):
 
     def test_too_many_stops_fail(self):
         print("checking that a run still stopping after the last restart fails")
-        times = [(10 + 5 * k) * 1e-6 for k in range(RESTARTS + 1)]
+        times = [10e-6, 16.1e-6, 22.3e-6, 28.7e-6][:RESTARTS + 1]
         with self.assertRaises(BlockError) as caught:
             self.run_stand_in(deck(times))
         print(f"  {caught.exception}")
         self.assertIn(f"stopped in all {RESTARTS + 1} runs", str(caught.exception))
+
+    def test_window_in_every_later_conversion(self):
+        print("checking that a stop's window comes again 5 us later, where the same event stops the run")
+        printed, stops, iterations = self.run_stand_in(deck([6.0076e-6, 11.0076e-6, 51.0076e-6]))
+        self.assertEqual(stops, [6.0076e-6])
+        self.assertEqual(iterations, [1000, 5000])
 
     def test_stop_inside_window_fails(self):
         print("checking that a stop that the window does not cure fails")
         with self.assertRaises(BlockError) as caught:
             self.run_stand_in(deck([15.75e-6], ["* stubborn"]))
         print(f"  {caught.exception}")
-        self.assertIn("inside its step window", str(caught.exception))
+        self.assertIn("inside a step window", str(caught.exception))
 
     def test_missing_figure_fails(self):
         print("checking that a run that goes through without a figure fails")

@@ -129,12 +129,14 @@ The stop is therefore the simulator's. The circuit was not changed for it, and i
 
 ## Restart past a stop
 
-benches/stair.py runs the staircase deck, and where ngspice stops it runs the whole deck again with a source on a node of its own whose corners fall every 0.5 ns for 30 ns either side of the stop. ngspice takes a breakpoint at every corner, so the step through the event stays below about 0.2 ns, and the run up to the window follows the first one exactly. A second stop adds a second window, and a third restart is the last. A stop inside an earlier window fails the bench, and so does a run that prints no iteration count. The bench prints `restarts` and `newton_iterations`, the sum over every run. agree's staircase runs through the same function, and conv_held (`make held`) runs the held-out staircase.
+benches/stair.py runs the staircase deck, and where ngspice stops it runs the whole deck again with a source on a node of its own whose corners fall every 0.5 ns from 10 ns before the stop to 20 ns after it, and at the same point of every later conversion, 5 us apart, where the same event comes again. ngspice takes a breakpoint at every corner, so the step through the event stays below about 0.2 ns, and the run up to the first window follows the stopped one exactly. A second stop adds its own windows, and a third restart is the last. A stop inside an earlier window fails the bench, and so does a run that prints no iteration count. The bench prints `restarts` and `newton_iterations`, the sum over every run of the total that `rusage totiter` gives. Note that ngspice's count of transient iterations counts a stopped run's iterations twice, so the figures here are totals. agree's staircase runs through the same function, and conv_held (`make held`) runs the held-out staircase.
 
 | case | before | with the restart |
 |---|---|---|
 | J1 cut deck, trial network, slow, to 15.8 us | stopped at 15.75 us, 21,007 iterations | ran through, 21,200 iterations |
-| J6, held-out staircase, slow sample 110002 | stopped at 12.7631 us, 34,264 iterations | one restart, 77,991 iterations in the second run, every code 1 LSB high, 6.705 uW |
+| J6, held-out staircase, slow sample 110002 | stopped at 12.7631 us, 17,132 iterations | one restart, 77,991 iterations in the second run, every code 1 LSB high, 6.705 uW |
 | held-out staircase, slow sample 110001 | | ran through without a restart, 75,779 iterations |
+
+The window changes only the step, so a run with windows reads what the same run without them reads. conv_stair at typical without mismatch on the landed network, run once as it stands and once with windows from the start at 12.7631, 15.75, 21.76 and 30.75 us (`stair.py --windows-us`, in the bench's first form, whose windows reached 30 ns either side), read every code exactly both times, with 8.37852 against 8.37854 uW (reference 0.553651 against 0.553687 uW), in 82,147 against 86,125 Newton iterations, so each window costs about 1,000 iterations. The run without windows took exactly the 82,147 iterations of the review, so the staircase that doesn't stop is no slower.
 
 These figures come from `make held` on the landed network (`signoff sim signoff/whirladc.toml conv_held --corner slow --samples 2 --seed 11`) and from the cut decks run alone.
