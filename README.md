@@ -51,7 +51,7 @@ whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pend
 | offset_tolerance (model) | at most 1 dB | -0.004 dB (SNDR rose) | slow | model |
 | conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | transistors, sequencer co-simulated |
 | conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 2 LSB | typical sample 1, fast sample 1 | transistors, mismatch |
-| model_agreement (agree) | at most 1 LSB | 1 LSB | every corner | model against transistors |
+| model_agreement (agree) | at most 1 LSB | 1 LSB, at the limit | every corner | model against transistors; agree's inputs sit 0.1 LSB from code edges, where any gap above 0.1 LSB moves a code by one, so this row reads 1 by design and review_agree_edges carries the comparison |
 | review_agree_edges (G1) | 0 codes | 0, 0, 1 (missed at fast, in signoff/pending) | fast | model against transistors |
 | sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
 | sequencer_route (seq_flow) | 0 violations | 0 | no corner | stock OpenROAD flow |

@@ -126,7 +126,7 @@ From the CI run of commit ddb1561. A blank corner has no run of that row there; 
 
 <!-- end of results -->
 
-The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory and the sampling network's distortion from a -1 dBFS sine at 100 kHz. The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs a staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise. The inputs sit 0.1 and 0.3 LSB either side of TCMP1's first threshold and 0.3 LSB either side of the binary carry from code 319 to 320 and of both ends, so a model error above 0.3 LSB changes a code. At typical the transistors read 428 where the model read 427 for the input 0.1 LSB below the threshold, so the transistors sit 0.1 to 0.3 LSB above the model there, which the model's known limits below allow for.
+The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory and the sampling network's distortion from a -1 dBFS sine at 100 kHz. The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs a staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise. The inputs sit 0.1 and 0.3 LSB either side of TCMP1's first threshold and 0.3 LSB either side of the binary carry from code 319 to 320 and of both ends, so a model error above 0.3 LSB changes a code. The row model_agreement reads 1 LSB, its limit, at every corner, because the inputs 0.1 LSB from an edge change a code wherever the model and the transistors differ by more than 0.1 LSB. That is the design of the bench, and review_agree_edges, which counts only the inputs 0.3 LSB from their edge, carries the comparison. At typical the transistors read 428 where the model read 427 for the input 0.1 LSB below the threshold, so the transistors sit 0.1 to 0.3 LSB above the model there, which the model's known limits below allow for.
 
 tools/plots.py (`make plots`) draws the plots below from the model runs of the same CI run, at the corner with the lowest SNDR, and the yield plot from `make yield`. tools/datasheet_table.py writes the table above.
 

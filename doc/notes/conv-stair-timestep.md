@@ -136,7 +136,12 @@ benches/stair.py runs the staircase deck, and where ngspice stops it runs the wh
 | J1 cut deck, trial network, slow, to 15.8 us | stopped at 15.75 us, 21,007 iterations | ran through, 21,200 iterations |
 | J6, held-out staircase, slow sample 110002 | stopped at 12.7631 us, 17,132 iterations | one restart, 77,991 iterations in the second run, every code 1 LSB high, 6.705 uW |
 | held-out staircase, slow sample 110001 | | ran through without a restart, 75,779 iterations |
+| conv_stair, trial network of commit c33e834, slow without mismatch | stopped at 15.75 us | one restart, every code exact |
+| the same, slow sample 1 | stopped at 6.0076 us | three restarts (6.0076, 15.75 and 41.2656 us), every code exact |
+| the same, slow sample 2 | stopped at 15.75 us | one restart, every code exact |
 
 The window changes only the step, so a run with windows reads what the same run without them reads. conv_stair at typical without mismatch on the landed network, run once as it stands and once with windows from the start at 12.7631, 15.75, 21.76 and 30.75 us (`stair.py --windows-us`, in the bench's first form, whose windows reached 30 ns either side), read every code exactly both times, with 8.37852 against 8.37854 uW (reference 0.553651 against 0.553687 uW), in 82,147 against 86,125 Newton iterations, so each window costs about 1,000 iterations. The run without windows took exactly the 82,147 iterations of the review, so the staircase that doesn't stop is no slower.
+
+The trial network stops at the same two events of every conversion (the clock's rise in cycle 0, and 7.6 ns after samp falls, where tsd crosses the threshold of the trk gate and of the kick inverter), so its windows repeat 5 us apart. Its staircases cost about 2.5 times the iterations of one run in sample 1 (three restarts) and 1.5 times with one restart, so a network that stops this often needs its edges made gentler as well, for run time. The trial rows come from `signoff sim signoff/whirladc.toml conv_stair --corner slow --samples 2` on commit c33e834 with this bench.
 
 These figures come from `make held` on the landed network (`signoff sim signoff/whirladc.toml conv_held --corner slow --samples 2 --seed 11`) and from the cut decks run alone.
