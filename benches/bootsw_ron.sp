@@ -15,12 +15,15 @@ Vin in_src 0 PWL(0 0 0.5u 0 6.5u 1.0 7u 1.05)
 Rin in_src in 50
 
 * samp high for 500 ns as in a conversion, then 100 ns of hold to recharge the boost capacitor
+* The clock rises 250 ns into each sample, where tracking starts, and falls with samp's rise.
 Vsamp samp_src 0 PULSE(0 {vdd_dig} 20n 0.5n 0.5n 500n 600n)
 Rsamp samp_src samp 500
+Vclk clk_src 0 PULSE({vdd_dig} 0 19.5n 0.5n 0.5n 249.5n 600n)
+Rclk clk_src clk 50
 
 * one half's array; its drivers are left out, as they are off while sampling
-Xctl samp vx top tb1 tb2 tb3 trk drv_en drv_enb vdd vss sampctl
-Xboot in gate trk vdd vss bootsw
+Xctl samp clk vx top tb1 tb2 tb3 trk drv_en drv_enb vlow vdd vss sampctl
+Xboot in gate trk vlow vdd vss bootsw
 Xarray top in gate bot1 bot2 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3
 + t4_0 t4_1 t4_2 t4_3 b8 vss vss vss vss vss vss dacarray
 Ctb1 tb1 vss 1.46p

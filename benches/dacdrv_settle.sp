@@ -12,13 +12,13 @@ Vss vss 0 0
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
 
-* control from the core's bit inverter, falling at 50 ns and rising at 300 ns
-Vctl ctl_src 0 PULSE({vdd} 0 50n 0.5n 0.5n 250n 1u)
+* control from the core's bit inverter at the vref level, falling at 50 ns and rising at 300 ns
+Vctl ctl_src 0 PULSE({vref} 0 50n 0.5n 0.5n 250n 1u)
 Rctl ctl_src ctl 500
 CWctl ctl vss 2f
 
 * driver enabled, as after sampling
-Ven en 0 {vdd}
+Ven en 0 {vref}
 Venb enb 0 0
 Xdrv ctl en enb bottom vref vdd vss dacdrv
 CWbot bottom vss 2f
@@ -37,8 +37,8 @@ save ctl bottom vref
 tran 0.1n 520n
 
 * rise to vref after the falling control edge, fall to vss after the rising one
-meas tran t_ctl_fall when v(ctl)=vsup/2 fall=1
-meas tran t_ctl_rise when v(ctl)=vsup/2 rise=1
+meas tran t_ctl_fall when v(ctl)=vrefv/2 fall=1
+meas tran t_ctl_rise when v(ctl)=vrefv/2 rise=1
 meas tran up_bottom find v(bottom) at=250.25n
 meas tran up_vref find v(vref) at=250.25n
 meas tran dn_bottom find v(bottom) at=500.25n

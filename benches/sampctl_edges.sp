@@ -19,17 +19,19 @@ Rinp inp_src vinp 50
 Vinn inn_src 0 0.05
 Rinn inn_src vinn 50
 
-* samp from a logic cell, up at 50 ns and down at 250 ns
-Vsamp samp_src 0 PULSE(0 {vdd_dig} 50n 0.5n 0.5n 200n 1u)
+* clock falls at 50 ns and 550 ns, samp follows each fall by 0.5 ns as from the sequencer
+Vclk clk_src 0 PULSE({vdd_dig} 0 49.5n 0.5n 0.5n 249.5n 500n)
+Rclk clk_src clk 50
+Vsamp samp_src 0 PULSE(0 {vdd_dig} 50n 0.5n 0.5n 500n 2u)
 Rsamp samp_src samp 500
 CWsamp samp vss 2f
 
 * sampling control and boost networks
-Xctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vdd vss sampctl
-Xbap vinp gate_ap trk vdd vss bootsw
-Xban vinn gate_an trk vdd vss bootsw
-Xbbp vinp gate_bp trk vdd vss bootsw
-Xbbn vinn gate_bn trk vdd vss bootsw
+Xctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vlow vdd vss sampctl
+Xbap vinp gate_ap trk vlow vdd vss bootsw
+Xban vinn gate_an trk vlow vdd vss bootsw
+Xbbp vinp gate_bp trk vlow vdd vss bootsw
+Xbbn vinn gate_bn trk vlow vdd vss bootsw
 CWtrk trk vss 5f
 
 * four halves, P bottoms driven to vref and N to vss
@@ -47,32 +49,30 @@ Xbn top_bn vinn gate_bn drv_en drv_enb
 
 .control
 set num_threads=1
-save samp gate_ap gate_an xctl.ts drv_en drv_enb i(vdd) top_ap
-tran 0.05n 300n
+save samp clk gate_ap gate_an xctl.ts drv_en drv_enb i(vdd) top_ap
+tran 0.05n 650n
 
 * falling samp: top off, bus off, bus low, driver on
-meas tran t_top_off when v(xctl.ts)=0.75 fall=1 td=150n
-meas tran t_off_p when v(gate_ap)=1.55 fall=1 td=150n
-meas tran t_off_n when v(gate_an)=0.65 fall=1 td=150n
-meas tran t_low_p when v(gate_ap)=0.2 fall=1 td=150n
-meas tran t_low_n when v(gate_an)=0.2 fall=1 td=150n
-meas tran t_en_on when v(drv_en)=0.2 rise=1 td=150n
-meas tran t_enb_on when v(drv_enb)=0.8 fall=1 td=150n
-meas tran t_samp_fall when v(samp)=vdig/2 fall=1 td=150n
-meas tran t_en_half when v(drv_en)=vsup/2 rise=1 td=150n
-meas tran t_enb_half when v(drv_enb)=vsup/2 fall=1 td=150n
+meas tran t_top_off when v(xctl.ts)=0.75 fall=1 td=500n
+meas tran t_off_p when v(gate_ap)=1.55 fall=1 td=500n
+meas tran t_off_n when v(gate_an)=0.65 fall=1 td=500n
+meas tran t_low_p when v(gate_ap)=0.2 fall=1 td=500n
+meas tran t_low_n when v(gate_an)=0.2 fall=1 td=500n
+meas tran t_en_on when v(drv_en)=0.2 rise=1 td=500n
+meas tran t_enb_on when v(drv_enb)=0.8 fall=1 td=500n
+meas tran t_samp_fall when v(samp)=vdig/2 fall=1 td=500n
+meas tran t_en_half when v(drv_en)=vsup/2 rise=1 td=500n
+meas tran t_enb_half when v(drv_enb)=vsup/2 fall=1 td=500n
 
-* rising samp: driver off, bus on, top on
+* rising samp: top on, then at the clock's rise driver off and bus on
+meas tran t_top_full when v(xctl.ts)=0.5+0.5*vsup rise=1 td=20n
 meas tran t_en_off when v(drv_en)=0.2 fall=1 td=20n
 meas tran t_enb_off when v(drv_enb)=0.8 rise=1 td=20n
 meas tran t_on_p when v(gate_ap)=0.2 rise=1 td=20n
 meas tran t_on_n when v(gate_an)=0.2 rise=1 td=20n
-meas tran t_full_p when v(gate_ap)=1.55 rise=1 td=20n
-meas tran t_full_n when v(gate_an)=0.65 rise=1 td=20n
-meas tran t_top_on when v(xctl.ts)=0.75 rise=1 td=20n
 
 * supply energy of one sampling period
-meas tran q_dd integ i(vdd) from=30n to=295n
+meas tran q_dd integ i(vdd) from=30n to=640n
 
 * take the conservative edge of each pair
 let t_off = t_off_p
@@ -99,22 +99,18 @@ let t_on = t_on_p
 if t_on_n < t_on
   let t_on = t_on_n
 end
-let t_full = t_full_p
-if t_full_n > t_full
-  let t_full = t_full_n
-end
 
 let top_to_switch_ns = (t_off - t_top_off)*1e9
 let switch_to_driver_ns = (t_on_drv - t_low)*1e9
 let samp_to_driver_ns = (t_half - t_samp_fall)*1e9
 let driver_to_switch_ns = (t_on - t_off_drv)*1e9
-let switch_to_top_ns = (t_top_on - t_full)*1e9
+let top_to_driver_ns = (t_off_drv - t_top_full)*1e9
 let samp_energy_pj = -q_dd*vsup*1e12
 echo "top_to_switch_ns = $&top_to_switch_ns"
 echo "switch_to_driver_ns = $&switch_to_driver_ns"
 echo "samp_to_driver_ns = $&samp_to_driver_ns"
 echo "driver_to_switch_ns = $&driver_to_switch_ns"
-echo "switch_to_top_ns = $&switch_to_top_ns"
+echo "top_to_driver_ns = $&top_to_driver_ns"
 echo "samp_energy_pj = $&samp_energy_pj"
 .endc
 .end

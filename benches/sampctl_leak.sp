@@ -15,9 +15,11 @@ Rvx vx_src vx 100
 Vin in_src 0 0
 Rin in_src vin 50
 
-* samp from a logic cell, one sampling phase from 50 ns to 250 ns
+* samp from a logic cell, one sampling phase from 50 ns to 250 ns, tracking from the clock's rise
 Vsamp samp_src 0 PULSE(0 {vdd_dig} 50n 0.5n 0.5n 200n 2u)
 Rsamp samp_src samp 500
+Vclk clk_src 0 PULSE(0 {vdd_dig} 150n 0.5n 0.5n 99.5n 2u)
+Rclk clk_src clk 50
 CWsamp samp vss 2f
 
 * Hold DAC A's N top plate at -0.14 V, its level for an input at the bottom of the range
@@ -26,11 +28,11 @@ Vtop top_src 0 PWL(0 0.5 256n 0.5 260n -0.14)
 Rtop top_src top_an 10
 
 * sampling control and boost networks
-Xctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vdd vss sampctl
-Xbap vin gate_ap trk vdd vss bootsw
-Xban vin gate_an trk vdd vss bootsw
-Xbbp vin gate_bp trk vdd vss bootsw
-Xbbn vin gate_bn trk vdd vss bootsw
+Xctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vlow vdd vss sampctl
+Xbap vin gate_ap trk vlow vdd vss bootsw
+Xban vin gate_an trk vlow vdd vss bootsw
+Xbbp vin gate_bp trk vlow vdd vss bootsw
+Xbbn vin gate_bn trk vlow vdd vss bootsw
 CWtrk trk vss 5f
 
 * four halves, every bottom plate driven to vss after sampling

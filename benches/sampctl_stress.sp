@@ -21,6 +21,8 @@ Rinn inn_src vinn 50
 * the rail, and the second one, from 5.1 us, is measured.
 Vsamp samp_src 0 PULSE(0 {vdd_dig} 100n 0.5n 0.5n 499.5n 5u)
 Rsamp samp_src samp 500
+Vclk clk_src 0 PULSE({vdd_dig} 0 99.5n 0.5n 0.5n 249.5n 500n)
+Rclk clk_src clk 50
 CWsamp samp vss 2f
 
 * group k's quarters, up from the sample until step k decides it down
@@ -63,11 +65,11 @@ Xi_c8 c8 c8b vdd vss ctlinv
 Xi_c9 c9 c9b vdd vss ctlinv
 
 * sampling control and boost networks
-Xctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vdd vss sampctl
-Xbap vinp gate_ap trk vdd vss bootsw
-Xban vinn gate_an trk vdd vss bootsw
-Xbbp vinp gate_bp trk vdd vss bootsw
-Xbbn vinn gate_bn trk vdd vss bootsw
+Xctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vlow vdd vss sampctl
+Xbap vinp gate_ap trk vlow vdd vss bootsw
+Xban vinn gate_an trk vlow vdd vss bootsw
+Xbbp vinp gate_bp trk vlow vdd vss bootsw
+Xbbn vinn gate_bn trk vlow vdd vss bootsw
 CWtrk trk vss 5f
 
 * DAC A, searched down to code 0 (B16 stays up, B8 to B1 each tried for one cycle)
@@ -94,29 +96,23 @@ set num_threads=1
 
 * name, drain, gate and source of every device in sampctl
 set devices = (
++ xmls vlow vss vdd
++ xmla vlow vlow xctl.lmid
++ xmlb xctl.lmid xctl.lmid vss
 + xma1 xctl.tsn samp vdd
-+ xma2 xctl.tsn xctl.trkd vdd
-+ xma3 xctl.tsn samp xctl.na
-+ xma4 xctl.na xctl.trkd vss
++ xma2 xctl.tsn samp vss
 + xmb1 xctl.tsl xctl.tsn vdd
 + xmb2 xctl.tsl xctl.tsn vss
-+ xmb3 xctl.tslb xctl.tsl vdd
++ xmb3 xctl.tslb xctl.tsl vlow
 + xmb4 xctl.tslb xctl.tsl vss
-+ xmtch xctl.tboost xctl.ts vdd
++ xmtch xctl.tboost xctl.ts vlow
 + xmtba xctl.tbase xctl.tslb vss
-+ xmtgc xctl.ts vdd xctl.tcasc
++ xmtgc xctl.ts vlow xctl.tcasc
 + xmtgd xctl.tcasc xctl.tslb xctl.tneg
 + xmtsw xctl.ts xctl.tpass xctl.tboost
 + xmtin xctl.tbase xctl.ts vx
-+ xmtpu xctl.tpass xctl.tsl vdd
++ xmtpu xctl.tpass xctl.tsl vlow
 + xmtpd xctl.tpass xctl.tsl xctl.tbase
-+ xmhp xctl.hold xctl.trkn vdd
-+ xmhn xctl.hold xctl.trkn xctl.tneg
-+ xmtr xctl.tneg xctl.hold vss
-+ xmka xctl.kickb trk vdd
-+ xmkb xctl.kickb trk vss
-+ xmkc xctl.kick xctl.kickb vdd
-+ xmkd xctl.kick xctl.kickb vss
 + xmtap top_ap xctl.ts xctl.mid_ap
 + xmtap2 xctl.mid_ap xctl.ts vx
 + xmtan top_an xctl.ts xctl.mid_an
@@ -129,27 +125,40 @@ set devices = (
 + xmc2 xctl.tsd1 xctl.tsl vss
 + xmc3 xctl.tsd xctl.tsd1 vdd
 + xmc4 xctl.tsd xctl.tsd1 vss
-+ xmd1 xctl.trkn samp xctl.ne
-+ xmd2 xctl.trkn xctl.tsd xctl.ne
-+ xmd3 xctl.ne xctl.disd vss
-+ xmd4 xctl.trkn samp xctl.pe
-+ xmd5 xctl.pe xctl.tsd vdd
-+ xmd6 xctl.trkn xctl.disd vdd
++ xmka xctl.kickb xctl.tsd vlow
++ xmkb xctl.kickb xctl.tsd vss
++ xmhp xctl.hold xctl.kickb vlow
++ xmhn xctl.hold xctl.kickb xctl.tneg
++ xmtr xctl.tneg xctl.hold vss
++ xmkc xctl.kick xctl.kickb vlow
++ xmkd xctl.kick xctl.kickb vss
++ xmq1 xctl.reqn clk xctl.nq
++ xmq2 xctl.reqn xctl.req xctl.nq
++ xmq3 xctl.nq samp vss
++ xmq4 xctl.reqn samp vdd
++ xmq5 xctl.reqn xctl.req xctl.pq
++ xmq6 xctl.pq clk vdd
++ xmq7 xctl.req xctl.reqn vdd
++ xmq8 xctl.req xctl.reqn vss
++ xmd1 xctl.trkn xctl.disd xctl.ne
++ xmd2 xctl.ne xctl.tsd vss
++ xmd3 xctl.trkn xctl.tsd vdd
++ xmd4 xctl.trkn xctl.disd vdd
 + xme1 trk xctl.trkn vdd
 + xme2 trk xctl.trkn vss
 + xmf1 xctl.trkd1 trk vdd
 + xmf2 xctl.trkd1 trk vss
 + xmf3 xctl.trkd xctl.trkd1 vdd
 + xmf4 xctl.trkd xctl.trkd1 vss
-+ xmg1 xctl.nen samp xctl.ng
-+ xmg2 xctl.ng xctl.trkd vdd
-+ xmg3 xctl.nen samp vss
++ xmg1 xctl.nen xctl.trkd xctl.ng
++ xmg2 xctl.ng xctl.req vdd
++ xmg3 xctl.nen xctl.req vss
 + xmg4 xctl.nen xctl.trkd vss
 + xmh1 xctl.enb_pre xctl.nen vdd
 + xmh2 xctl.enb_pre xctl.nen vss
-+ xmh3 drv_en xctl.enb_pre vdd
++ xmh3 drv_en xctl.enb_pre vlow
 + xmh4 drv_en xctl.enb_pre vss
-+ xmh5 drv_enb drv_en vdd
++ xmh5 drv_enb drv_en vlow
 + xmh6 drv_enb drv_en vss
 + xmk1 xctl.dis1 drv_enb vdd
 + xmk2 xctl.dis1 drv_enb vss

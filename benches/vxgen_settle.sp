@@ -27,14 +27,17 @@ Vsamp samp_src 0 PULSE(0 {vdd_dig} 6.25u 0.5n 0.5n 500n 5u)
 Rsamp samp_src samp 500
 
 Xvx vref vx clk vdd vss vxgen
-Xctl samp vx top_ap top_an top_bp top_bn trk drv_en drv_enb vddc vss sampctl
+Xctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vlow vddc vss sampctl
 Ctrk trk vss 10f
 Cen drv_en vss 100f
 Cenb drv_enb vss 100f
 
-* four halves as 1.46 pF each, bottoms at the sampled input
-Vbp bp_src 0 PWL(0 0 6.25u 0 6.26u 0.95 11.25u 0.95 11.26u 0.05 16.25u 0.05 16.26u 0.95)
-Vbn bn_src 0 PWL(0 0 6.25u 0 6.26u 0.05 11.25u 0.05 11.26u 0.95 16.25u 0.95 16.26u 0.05)
+* four halves as 1.46 pF each, bottoms at mid-scale when samp rises and at the sampled input
+* when the clock rises
+Vbp bp_src 0 PWL(0 0 6.25u 0 6.26u 0.5 6.5u 0.5 6.51u 0.95 11.25u 0.95 11.26u 0.5 11.5u 0.5 11.51u 0.05
++ 16.25u 0.05 16.26u 0.5 16.5u 0.5 16.51u 0.95)
+Vbn bn_src 0 PWL(0 0 6.25u 0 6.26u 0.5 6.5u 0.5 6.51u 0.05 11.25u 0.05 11.26u 0.5 11.5u 0.5 11.51u 0.95
++ 16.25u 0.95 16.26u 0.5 16.5u 0.5 16.51u 0.05)
 Rbap bp_src bot_ap 1k
 Rbbp bp_src bot_bp 1k
 Rban bn_src bot_an 1k
