@@ -99,9 +99,9 @@ set devices = (
 + xmls vlow vss vdd
 + xmla vlow vlow xctl.lmid
 + xmlb xctl.lmid xctl.lmid vss
-+ xma1 xctl.tsn samp vdd
++ xma1 xctl.tsn samp vlow
 + xma2 xctl.tsn samp vss
-+ xmb1 xctl.tsl xctl.tsn vdd
++ xmb1 xctl.tsl xctl.tsn vlow
 + xmb2 xctl.tsl xctl.tsn vss
 + xmb3 xctl.tslb xctl.tsl vlow
 + xmb4 xctl.tslb xctl.tsl vss
@@ -121,9 +121,9 @@ set devices = (
 + xmtbp2 xctl.mid_bp xctl.ts vx
 + xmtbn top_bn xctl.ts xctl.mid_bn
 + xmtbn2 xctl.mid_bn xctl.ts vx
-+ xmc1 xctl.tsd1 xctl.tsl vdd
++ xmc1 xctl.tsd1 xctl.tsl vlow
 + xmc2 xctl.tsd1 xctl.tsl vss
-+ xmc3 xctl.tsd xctl.tsd1 vdd
++ xmc3 xctl.tsd xctl.tsd1 vlow
 + xmc4 xctl.tsd xctl.tsd1 vss
 + xmka xctl.kickb xctl.tsd vlow
 + xmkb xctl.kickb xctl.tsd vss
@@ -135,34 +135,40 @@ set devices = (
 + xmq1 xctl.reqn clk xctl.nq
 + xmq2 xctl.reqn xctl.req xctl.nq
 + xmq3 xctl.nq samp vss
-+ xmq4 xctl.reqn samp vdd
++ xmq4 xctl.reqn samp vlow
 + xmq5 xctl.reqn xctl.req xctl.pq
-+ xmq6 xctl.pq clk vdd
-+ xmq7 xctl.req xctl.reqn vdd
++ xmq6 xctl.pq clk vlow
++ xmq7 xctl.req xctl.reqn vlow
 + xmq8 xctl.req xctl.reqn vss
 + xmd1 xctl.trkn xctl.disd xctl.ne
 + xmd2 xctl.ne xctl.tsd vss
-+ xmd3 xctl.trkn xctl.tsd vdd
-+ xmd4 xctl.trkn xctl.disd vdd
-+ xme1 trk xctl.trkn vdd
-+ xme2 trk xctl.trkn vss
-+ xmf1 xctl.trkd1 trk vdd
-+ xmf2 xctl.trkd1 trk vss
-+ xmf3 xctl.trkd xctl.trkd1 vdd
++ xmd3 xctl.trkn xctl.tsd vlow
++ xmd4 xctl.trkn xctl.disd vlow
++ xmv1 xctl.trkv xctl.trkn vlow
++ xmv2 xctl.trkv xctl.trkn vss
++ xmlu1 xctl.lsa xctl.lsb vdd
++ xmlu2 xctl.lsb xctl.lsa vdd
++ xmld1 xctl.lsa xctl.trkv vss
++ xmld2 xctl.lsb xctl.trkn vss
++ xme1 trk xctl.lsa vdd
++ xme2 trk xctl.lsa vss
++ xmf1 xctl.trkd1 xctl.trkv vlow
++ xmf2 xctl.trkd1 xctl.trkv vss
++ xmf3 xctl.trkd xctl.trkd1 vlow
 + xmf4 xctl.trkd xctl.trkd1 vss
 + xmg1 xctl.nen xctl.trkd xctl.ng
-+ xmg2 xctl.ng xctl.req vdd
++ xmg2 xctl.ng xctl.req vlow
 + xmg3 xctl.nen xctl.req vss
 + xmg4 xctl.nen xctl.trkd vss
-+ xmh1 xctl.enb_pre xctl.nen vdd
++ xmh1 xctl.enb_pre xctl.nen vlow
 + xmh2 xctl.enb_pre xctl.nen vss
 + xmh3 drv_en xctl.enb_pre vlow
 + xmh4 drv_en xctl.enb_pre vss
 + xmh5 drv_enb drv_en vlow
 + xmh6 drv_enb drv_en vss
-+ xmk1 xctl.dis1 drv_enb vdd
++ xmk1 xctl.dis1 drv_enb vlow
 + xmk2 xctl.dis1 drv_enb vss
-+ xmk3 xctl.disd xctl.dis1 vdd
++ xmk3 xctl.disd xctl.dis1 vlow
 + xmk4 xctl.disd xctl.dis1 vss
 + )
 let count = $#devices / 4

@@ -12,9 +12,9 @@ XCL vlow vss cap_cmim w=36u l=36u                      ; 1.9 pF holds vlow throu
 CWlmid lmid vss 0.5f                                   ; wire estimate
 
 * close the top plates on samp
-XMA1 tsn samp vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMA1 tsn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMA2 tsn samp vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
-XMB1 tsl tsn vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; minimum
+XMB1 tsl tsn vlow vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
 XMB2 tsl tsn vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
 XMB3 tslb tsl vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; high level at vlow, to face the rail
 XMB4 tslb tsl vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
@@ -63,10 +63,10 @@ CWmid_bn mid_bn vss 0.5f                                ; wire estimate
 
 * delay the top-plate switch opening
 * Capacitors set the delay, because 3 um gates coupled the edge of tsl 0.4 V past the rails.
-XMC1 tsd1 tsl vdd vdd sg13_lv_pmos w=0.15u l=0.5u       ; slow rise into XCC1
+XMC1 tsd1 tsl vlow vdd sg13_lv_pmos w=0.15u l=0.5u      ; slow rise into XCC1
 XMC2 tsd1 tsl vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 XCC1 tsd1 vss cap_cmim w=5u l=5u                        ; 38 fF
-XMC3 tsd tsd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMC3 tsd tsd1 vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMC4 tsd tsd1 vss vss sg13_lv_nmos w=0.15u l=0.5u       ; slow fall out of XCC4
 XCC4 tsd vss cap_cmim w=5u l=5u                         ; 38 fF
 
@@ -96,10 +96,10 @@ CWtneg tneg vss 0.5f                                    ; wire estimate
 XMQ1 reqn clk nq vss sg13_lv_nmos w=0.3u l=0.13u        ; set by the clock
 XMQ2 reqn req nq vss sg13_lv_nmos w=0.3u l=0.13u        ; holds through the clock's fall
 XMQ3 nq samp vss vss sg13_lv_nmos w=0.3u l=0.13u        ; series device, clears first
-XMQ4 reqn samp vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; clears on samp
+XMQ4 reqn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; clears on samp
 XMQ5 reqn req pq vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
-XMQ6 pq clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u         ; series pair, doubled
-XMQ7 req reqn vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMQ6 pq clk vlow vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
+XMQ7 req reqn vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMQ8 req reqn vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWnq nq vss 0.5f                                        ; wire estimate
 CWpq pq vss 0.5f                                        ; wire estimate
@@ -109,28 +109,39 @@ CWreq req vss 0.5f                                      ; wire estimate
 * form trk, NAND of tsd and disd
 XMD1 trkn disd ne vss sg13_lv_nmos w=0.3u l=0.13u       ; series pair, doubled
 XMD2 ne tsd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; series pair, doubled, falls first
-XMD3 trkn tsd vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
-XMD4 trkn disd vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
-XME1 trk trkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; four boost networks
-XME2 trk trkn vss vss sg13_lv_nmos w=0.3u l=0.13u       ; four boost networks
+XMD3 trkn tsd vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
+XMD4 trkn disd vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMV1 trkv trkn vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMV2 trkv trkn vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
 CWne ne vss 0.5f                                        ; wire estimate
 CWtrkn trkn vss 0.5f                                    ; wire estimate
+CWtrkv trkv vss 0.5f                                    ; wire estimate
+
+* shift trk up to vdd for the pass-gate pulldowns of bootsw
+XMLU1 lsa lsb vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; weak, so vlow's pulldowns win at fast
+XMLU2 lsb lsa vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; weak, so vlow's pulldowns win at fast
+XMLD1 lsa trkv vss vss sg13_lv_nmos w=0.6u l=0.13u      ; overpowers the cross-coupled pair
+XMLD2 lsb trkn vss vss sg13_lv_nmos w=0.6u l=0.13u      ; overpowers the cross-coupled pair
+XME1 trk lsa vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; four boost networks
+XME2 trk lsa vss vss sg13_lv_nmos w=0.3u l=0.13u        ; four boost networks
+CWlsa lsa vss 0.5f                                      ; wire estimate
+CWlsb lsb vss 0.5f                                      ; wire estimate
 
 * delay the driver enable until the bus is low
-XMF1 trkd1 trk vdd vdd sg13_lv_pmos w=0.15u l=1u        ; slow rise sets the delay
-XMF2 trkd1 trk vss vss sg13_lv_nmos w=0.15u l=0.5u      ; minimum width
-XMF3 trkd trkd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMF1 trkd1 trkv vlow vdd sg13_lv_pmos w=0.15u l=1u      ; slow rise sets the delay
+XMF2 trkd1 trkv vss vss sg13_lv_nmos w=0.15u l=0.5u      ; minimum width
+XMF3 trkd trkd1 vlow vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
 XMF4 trkd trkd1 vss vss sg13_lv_nmos w=0.15u l=1u       ; slow fall sets the delay
 CWtrkd1 trkd1 vss 0.5f                                  ; wire estimate
 CWtrkd trkd vss 0.5f                                    ; wire estimate
 
 * enable the drivers, NOR of req and trkd, output at the drivers' vref level
 XMG1 nen trkd ng vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
-XMG2 ng req vdd vdd sg13_lv_pmos w=0.6u l=0.13u         ; series pair, doubled, rises first
+XMG2 ng req vlow vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled, rises first
 XMG3 nen req vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
 XMG4 nen trkd vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWng ng vss 0.5f                                        ; wire estimate
-XMH1 enb_pre nen vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; fans up to the output stage
+XMH1 enb_pre nen vlow vdd sg13_lv_pmos w=0.6u l=0.13u   ; fans up to the output stage
 XMH2 enb_pre nen vss vss sg13_lv_nmos w=0.3u l=0.13u    ; fans up to the output stage
 XMH3 drv_en enb_pre vlow vdd sg13_lv_pmos w=2u l=0.13u  ; 68 enable gates and their wire
 XMH4 drv_en enb_pre vss vss sg13_lv_nmos w=1u l=0.13u   ; 68 enable gates and their wire
@@ -140,9 +151,9 @@ CWnen nen vss 0.5f                                      ; wire estimate
 CWenbp enb_pre vss 0.5f                                 ; wire estimate
 
 * confirm the drivers are off before tracking
-XMK1 dis1 drv_enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum
+XMK1 dis1 drv_enb vlow vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum
 XMK2 dis1 drv_enb vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow fall covers the wire to the far drivers
-XMK3 disd dis1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u       ; slow rise covers the wire to the far drivers
+XMK3 disd dis1 vlow vdd sg13_lv_pmos w=0.3u l=0.5u      ; slow rise covers the wire to the far drivers
 XMK4 disd dis1 vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
 CWdis1 dis1 vss 0.5f                                    ; wire estimate
 CWdisd disd vss 0.5f                                    ; wire estimate
