@@ -111,25 +111,14 @@ XMD1 trkn disd ne vss sg13_lv_nmos w=0.3u l=0.13u       ; series pair, doubled
 XMD2 ne tsd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; series pair, doubled, falls first
 XMD3 trkn tsd vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMD4 trkn disd vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
-XMV1 trkv trkn vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
-XMV2 trkv trkn vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
+XME1 trk trkn vlow vdd sg13_lv_pmos w=0.6u l=0.13u      ; four boost networks
+XME2 trk trkn vss vss sg13_lv_nmos w=0.3u l=0.13u       ; four boost networks
 CWne ne vss 0.5f                                        ; wire estimate
 CWtrkn trkn vss 0.5f                                    ; wire estimate
-CWtrkv trkv vss 0.5f                                    ; wire estimate
-
-* shift trk up to vdd for the pass-gate pulldowns of bootsw
-XMLU1 lsa lsb vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; weak, so vlow's pulldowns win at fast
-XMLU2 lsb lsa vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; weak, so vlow's pulldowns win at fast
-XMLD1 lsa trkv vss vss sg13_lv_nmos w=0.6u l=0.13u      ; overpowers the cross-coupled pair
-XMLD2 lsb trkn vss vss sg13_lv_nmos w=0.6u l=0.13u      ; overpowers the cross-coupled pair
-XME1 trk lsa vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; four boost networks
-XME2 trk lsa vss vss sg13_lv_nmos w=0.3u l=0.13u        ; four boost networks
-CWlsa lsa vss 0.5f                                      ; wire estimate
-CWlsb lsb vss 0.5f                                      ; wire estimate
 
 * delay the driver enable until the bus is low
-XMF1 trkd1 trkv vlow vdd sg13_lv_pmos w=0.15u l=1u      ; slow rise sets the delay
-XMF2 trkd1 trkv vss vss sg13_lv_nmos w=0.15u l=0.5u      ; minimum width
+XMF1 trkd1 trk vlow vdd sg13_lv_pmos w=0.15u l=1u      ; slow rise sets the delay
+XMF2 trkd1 trk vss vss sg13_lv_nmos w=0.15u l=0.5u       ; minimum width
 XMF3 trkd trkd1 vlow vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
 XMF4 trkd trkd1 vss vss sg13_lv_nmos w=0.15u l=1u       ; slow fall sets the delay
 CWtrkd1 trkd1 vss 0.5f                                  ; wire estimate
