@@ -36,7 +36,7 @@ CWtslb tslb vss 0.5f                                    ; wire estimate
 * starts leaves its switch above 1.32 V for under half a nanosecond at every corner. Every device
 * that meets the kicked rail also takes its high level from vref, because vdd across the rail put
 * 1.50 V on them at fast.
-XCT tboost tbase cap_cmim w=10.6u l=10.6u               ; 169 fF, six times the gate load
+XCT tboost tbase cap_cmim w=11.2u l=11.2u               ; 188 fF, seven times the gate load
 XMTCH tboost ts vlow tboost sg13_lv_pmos w=0.3u l=0.13u ; recharges while the switches are off
 XMTBA tbase tslb vss vss sg13_lv_nmos w=0.3u l=0.13u    ; discharges the base plate
 XMTGC ts vlow tcasc vss sg13_lv_nmos w=0.6u l=0.13u     ; cascode keeps the pulldown below vref
