@@ -25,10 +25,13 @@ Vcm cm_src 0 PWL(0 0 50n 0 200n 0.5)
 Vin in_src cm_src SIN(0 {famp} {fin} 200n)
 Rin in_src in 50
 
-* samp rises once at 250 ns and stays high, tracking from the clock's rise at 450 ns
-Vsamp samp_src 0 PWL(0 0 250n 0 251n {vdd_dig})
+* samp rises once at 6 us and stays high, tracking from the clock's rise at 6.2 us
+* The top-plate switch's boost is charged to vlow only before samp rises, and vlow takes up to
+* 5 us to settle from zero. With samp at 250 ns the boost held 0.4 V and the top drifted by
+* 0.25 V at fast.
+Vsamp samp_src 0 PWL(0 0 6u 0 6.001u {vdd_dig})
 Rsamp samp_src samp 500
-Vclk clk_src 0 PWL(0 0 450n 0 451n {vdd_dig})
+Vclk clk_src 0 PWL(0 0 6.2u 0 6.201u {vdd_dig})
 Rclk clk_src clk 50
 
 * one half, drivers off while tracking

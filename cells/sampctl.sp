@@ -2,9 +2,10 @@
 .subckt sampctl samp clk vx top_ap top_an top_bp top_bn trk drv_en drv_enb vlow vdd vss
 
 * make the control rail from vdd
-* The driver controls, the rail-side devices and the bus pulldowns of bootsw need a high level
-* near 1 V, below vdd at fast. A long PMOS feeds vlow and two stacked diodes clamp it, so it sits
-* near vdd at slow and two thresholds above vss at typical and fast. The clamp burns about 1 uA.
+* The driver controls, the rail-side devices, the sampling logic and bootsw need a high level
+* near 1 V, below vdd at fast, and vref must carry no logic. A long PMOS feeds vlow and two
+* stacked diodes clamp it, so it sits near vdd at slow and two thresholds above vss at typical
+* and fast. The clamp burns about 1 uA.
 XMLS vlow vss vdd vdd sg13_lv_pmos w=0.15u l=1.5u      ; feeds the clamp, sets its current
 XMLA vlow vlow lmid vss sg13_lv_nmos w=0.15u l=0.13u   ; upper diode of the clamp
 XMLB lmid lmid vss vss sg13_lv_nmos w=0.15u l=0.13u    ; lower diode of the clamp
@@ -30,16 +31,16 @@ CWtsn tsn vss 0.5f                                      ; wire estimate
 CWtsl tsl vss 0.5f                                      ; wire estimate
 CWtslb tslb vss 0.5f                                    ; wire estimate
 
-* boost the top-plate switch gate to about vx + 0.88 vref
+* boost the top-plate switch gate to about vx + 0.88 vlow
 * At 1.08 V and -40 C a gate at vdd leaves the switches near threshold with their sources at vx.
-* The boost charges to vref rather than vdd, so a top plate kicked 0.45 V below vx as tracking
-* starts leaves its switch above 1.32 V for under half a nanosecond at every corner. Every device
-* that meets the kicked rail also takes its high level from vref, because vdd across the rail put
+* The boost charges to vlow rather than vdd, so a top plate kicked 0.45 V below vx as tracking
+* starts leaves its switch above 1.32 V for under a nanosecond at every corner. Every device
+* that meets the kicked rail also takes its high level from vlow, because vdd across the rail put
 * 1.50 V on them at fast.
 XCT tboost tbase cap_cmim w=11.2u l=11.2u               ; 188 fF, seven times the gate load
 XMTCH tboost ts vlow tboost sg13_lv_pmos w=0.3u l=0.13u ; recharges while the switches are off
 XMTBA tbase tslb vss vss sg13_lv_nmos w=0.3u l=0.13u    ; discharges the base plate
-XMTGC ts vlow tcasc vss sg13_lv_nmos w=0.6u l=0.13u     ; cascode keeps the pulldown below vref
+XMTGC ts vlow tcasc vss sg13_lv_nmos w=0.6u l=0.13u     ; cascode keeps the pulldown below vlow
 XMTGD tcasc tslb tneg vss sg13_lv_nmos w=0.6u l=0.13u   ; opens the top plates fast, to the kicked rail
 XMTSW ts tpass tboost tboost sg13_lv_pmos w=0.6u l=0.13u   ; boost plate onto the gate
 XMTIN tbase ts vx vss sg13_lv_nmos w=0.3u l=0.13u       ; base plate follows vx
@@ -78,7 +79,7 @@ XMC3 tsd tsd1 vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMC4 tsd tsd1 vss vss sg13_lv_nmos w=0.15u l=0.5u       ; slow fall out of XCC4
 XCC4 tsd vss cap_cmim w=5u l=5u                         ; 38 fF
 
-* pull the open gates below the top plates, from vref
+* pull the open gates below the top plates
 * A top plate falls to -0.14 V in the first step, and a gate at vss then leaves its switch in weak
 * inversion (8 nA at fast). Hold the pulldown's rail at vss until tsd falls, then kick it down.
 * The hold device's gate is driven from the rail, so it stays off while the rail is below ground.
@@ -89,7 +90,7 @@ XMHN hold kickb tneg vss sg13_lv_nmos w=0.15u l=0.13u   ; low level follows the 
 XMTR tneg hold vss vss sg13_lv_nmos w=0.6u l=0.13u      ; in series with XMTGD, same width
 XMKC kick kickb vlow vdd sg13_lv_pmos w=0.15u l=0.5u    ; slow edge, so the hold is off first
 XMKD kick kickb vss vss sg13_lv_nmos w=0.15u l=0.5u     ; slow edge, so the kick comes after the gate buses settle
-XCK tneg kick cap_cmim w=6u l=6u                        ; 54 fF against the 300 fF below it, a 0.18 V kick from vref
+XCK tneg kick cap_cmim w=6u l=6u                        ; 54 fF against the 300 fF below it, a 0.18 V kick from vlow
 XCR tneg vss cap_cmim w=12.4u l=12.4u                   ; 236 fF, so the boost switch's 3 nA leakage drifts the rail 7 mV a cycle
 CWkickb kickb vss 0.5f                                  ; wire estimate
 CWhold hold vss 0.5f                                    ; wire estimate
@@ -132,7 +133,7 @@ XMF4 trkd trkd1 vss vss sg13_lv_nmos w=0.15u l=1u       ; slow fall sets the del
 CWtrkd1 trkd1 vss 0.5f                                  ; wire estimate
 CWtrkd trkd vss 0.5f                                    ; wire estimate
 
-* enable the drivers, NOR of req and trkd, output at the drivers' vref level
+* enable the drivers, NOR of req and trkd, output at vlow
 XMG1 nen trkd ng vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
 XMG2 ng req vlogic vdd sg13_lv_pmos w=0.6u l=0.13u      ; series pair, doubled, rises first
 XMG3 nen req vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
