@@ -17,7 +17,7 @@ CWlmid lmid vss 0.5f                                   ; wire estimate
 * node that drives a gate on that rail then dips below vss for longer than 1 ns, and with samp or
 * clk at 1.32 V on the device before it that is more than 1.32 V. The logic therefore runs from
 * vlogic, which follows vlow through a long PMOS with a time constant near 100 ns.
-XMLF vlogic vss vlow vdd sg13_lv_pmos w=0.15u l=0.3u   ; about 60 kohm
+XMLF vlogic vss vlow vdd sg13_lv_pmos w=0.15u l=1u     ; about 200 kohm at slow
 XCLF vlogic vss cap_cmim w=20u l=20u                   ; 600 fF, logic edges move it a few millivolts
 
 * close the top plates on samp
