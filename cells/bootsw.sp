@@ -14,7 +14,7 @@ XCB boost base cap_cmim w=24u l=24u                  ; 868 fF, bus reaches 0.96 
 * recharge to vlow in hold
 * The boost plate and the pass gate sit at vlow in hold, so nothing above vlow faces the bus
 * while the drivers pull it a few millivolts below vss.
-XMCH boost gate vlow boost sg13_lv_pmos w=0.3u l=1u     ; slow, so the four recharges do not pull vlow down at once
+XMCH boost gate vlow boost sg13_lv_pmos w=0.6u l=0.13u  ; off while the bus is boosted, well on the boost plate
 XMBA base trkb vss vss sg13_lv_nmos w=0.6u l=0.13u      ; discharges the base plate
 CWboost boost vss 1f                                    ; wire estimate
 CWbase base vss 1f                                      ; wire estimate
