@@ -12,8 +12,8 @@ Vss vss 0 0
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
 
-* control from the core's bit inverter at 1.0 V, at or below sampctl's control rail at slow, falling
-* at 50 ns and rising at 300 ns
+* control from the core's bit inverter at 1.0 V, within vlow's range at slow, falling at 50 ns
+* and rising at 300 ns
 Vctl ctl_src 0 PULSE({vref} 0 50n 0.5n 0.5n 250n 1u)
 Rctl ctl_src ctl 500
 CWctl ctl vss 2f

@@ -99,9 +99,10 @@ set devices = (
 + xmls vlow vss vdd
 + xmla vlow vlow xctl.lmid
 + xmlb xctl.lmid xctl.lmid vss
++ xmlf xctl.vlogic vss vlow
 + xma1 xctl.tsn samp vlow
 + xma2 xctl.tsn samp vss
-+ xmb1 xctl.tsl xctl.tsn vlow
++ xmb1 xctl.tsl xctl.tsn xctl.vlogic
 + xmb2 xctl.tsl xctl.tsn vss
 + xmb3 xctl.tslb xctl.tsl vlow
 + xmb4 xctl.tslb xctl.tsl vss
@@ -138,7 +139,7 @@ set devices = (
 + xmq4 xctl.reqn samp vlow
 + xmq5 xctl.reqn xctl.req xctl.pq
 + xmq6 xctl.pq clk vlow
-+ xmq7 xctl.req xctl.reqn vlow
++ xmq7 xctl.req xctl.reqn xctl.vlogic
 + xmq8 xctl.req xctl.reqn vss
 + xmd1 xctl.trkn xctl.disd xctl.ne
 + xmd2 xctl.ne xctl.tsd vss

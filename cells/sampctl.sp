@@ -12,10 +12,19 @@ XMLB lmid lmid vss vss sg13_lv_nmos w=0.15u l=0.13u    ; lower diode of the clam
 XCL vlow vss cap_cmim w=36u l=36u                      ; 1.9 pF holds vlow through the enable edges
 CWlmid lmid vss 0.5f                                   ; wire estimate
 
+* filter the rail of the gates after samp and clk
+* The driver enables and the control inverters pull vlow down by up to 70 mV within 2 ns. The
+* PMOS loads of tsn and reqn couple that into them, so they dip below vss while samp or clk sits
+* at 1.32 V on the receiving device. Those two loads take vlogic, which follows vlow through a
+* long PMOS with a time constant near 100 ns.
+XMLF vlogic vss vlow vdd sg13_lv_pmos w=0.15u l=1u     ; about 200 kohm at slow
+XCLF vlogic vss cap_cmim w=12u l=12u                   ; 216 fF
+CWvlogic vlogic vss 0.5f                               ; wire estimate
+
 * close the top plates on samp
 XMA1 tsn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
 XMA2 tsn samp vss vss sg13_lv_nmos w=0.6u l=0.13u       ; holds tsn at vss against vlow's sag
-XMB1 tsl tsn vlow vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum
+XMB1 tsl tsn vlogic vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
 XMB2 tsl tsn vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
 XMB3 tslb tsl vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; high level below vdd, to face the rail
 XMB4 tslb tsl vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
@@ -100,7 +109,7 @@ XMQ3 nq samp vss vss sg13_lv_nmos w=1.2u l=0.13u        ; series device, clears 
 XMQ4 reqn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; clears on samp
 XMQ5 reqn req pq vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
 XMQ6 pq clk vlow vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
-XMQ7 req reqn vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
+XMQ7 req reqn vlogic vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
 XMQ8 req reqn vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWnq nq vss 0.5f                                        ; wire estimate
 CWpq pq vss 0.5f                                        ; wire estimate
