@@ -31,7 +31,7 @@ CWcasc casc vss 0.5f                                  ; wire estimate
 * connect the boost plate in track
 * trk's high level is vlow, so XMPD turns off once the base plate passes vlow less a threshold.
 * The pass gate then rises with the bus through XMSW's gate capacitance, which keeps XMSW on.
-XMSW gate pass boost boost sg13_lv_pmos w=0.5u l=0.13u  ; boost plate onto the bus, narrow to slow the bus rise
+XMSW gate pass boost boost sg13_lv_pmos w=1.5u l=0.13u  ; boost plate onto the bus
 XMIN base gate in vss sg13_lv_nmos w=1u l=0.13u         ; base plate follows the input
 XMPU pass trk vlow vdd sg13_lv_pmos w=0.15u l=0.13u     ; holds the pass gate at vlow in hold
 XMPD pass trk base vss sg13_lv_nmos w=0.3u l=0.13u      ; pulls the pass gate to the base plate
