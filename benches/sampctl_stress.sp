@@ -100,11 +100,11 @@ set devices = (
 + xmla vlow vlow xctl.lmid
 + xmlb xctl.lmid xctl.lmid vss
 + xmlf xctl.vlogic vss vlow
-+ xma1 xctl.tsn samp vlow
++ xma1 xctl.tsn samp xctl.vlogic
 + xma2 xctl.tsn samp vss
 + xmb1 xctl.tsl xctl.tsn xctl.vlogic
 + xmb2 xctl.tsl xctl.tsn vss
-+ xmb3 xctl.tslb xctl.tsl vlow
++ xmb3 xctl.tslb xctl.tsl xctl.vlogic
 + xmb4 xctl.tslb xctl.tsl vss
 + xmtch xctl.tboost xctl.ts vlow
 + xmtba xctl.tbase xctl.tslb vss
@@ -126,7 +126,7 @@ set devices = (
 + xmc2 xctl.tsd1 xctl.tsl vss
 + xmc3 xctl.tsd xctl.tsd1 vlow
 + xmc4 xctl.tsd xctl.tsd1 vss
-+ xmka xctl.kickb xctl.tsd vlow
++ xmka xctl.kickb xctl.tsd xctl.vlogic
 + xmkb xctl.kickb xctl.tsd vss
 + xmhp xctl.hold xctl.kickb vlow
 + xmhn xctl.hold xctl.kickb xctl.tneg
@@ -136,34 +136,34 @@ set devices = (
 + xmq1 xctl.reqn clk xctl.nq
 + xmq2 xctl.reqn xctl.req xctl.nq
 + xmq3 xctl.nq samp vss
-+ xmq4 xctl.reqn samp vlow
++ xmq4 xctl.reqn samp xctl.vlogic
 + xmq5 xctl.reqn xctl.req xctl.pq
-+ xmq6 xctl.pq clk vlow
++ xmq6 xctl.pq clk xctl.vlogic
 + xmq7 xctl.req xctl.reqn xctl.vlogic
 + xmq8 xctl.req xctl.reqn vss
 + xmd1 xctl.trkn xctl.disd xctl.ne
 + xmd2 xctl.ne xctl.tsd vss
-+ xmd3 xctl.trkn xctl.tsd vlow
-+ xmd4 xctl.trkn xctl.disd vlow
++ xmd3 xctl.trkn xctl.tsd xctl.vlogic
++ xmd4 xctl.trkn xctl.disd xctl.vlogic
 + xme1 trk xctl.trkn vlow
 + xme2 trk xctl.trkn vss
-+ xmf1 xctl.trkd1 trk vlow
++ xmf1 xctl.trkd1 trk xctl.vlogic
 + xmf2 xctl.trkd1 trk vss
-+ xmf3 xctl.trkd xctl.trkd1 vlow
++ xmf3 xctl.trkd xctl.trkd1 xctl.vlogic
 + xmf4 xctl.trkd xctl.trkd1 vss
 + xmg1 xctl.nen xctl.trkd xctl.ng
-+ xmg2 xctl.ng xctl.req vlow
++ xmg2 xctl.ng xctl.req xctl.vlogic
 + xmg3 xctl.nen xctl.req vss
 + xmg4 xctl.nen xctl.trkd vss
-+ xmh1 xctl.enb_pre xctl.nen vlow
++ xmh1 xctl.enb_pre xctl.nen xctl.vlogic
 + xmh2 xctl.enb_pre xctl.nen vss
 + xmh3 drv_en xctl.enb_pre vlow
 + xmh4 drv_en xctl.enb_pre vss
 + xmh5 drv_enb drv_en vlow
 + xmh6 drv_enb drv_en vss
-+ xmk1 xctl.dis1 drv_enb vlow
++ xmk1 xctl.dis1 drv_enb xctl.vlogic
 + xmk2 xctl.dis1 drv_enb vss
-+ xmk3 xctl.disd xctl.dis1 vlow
++ xmk3 xctl.disd xctl.dis1 xctl.vlogic
 + xmk4 xctl.disd xctl.dis1 vss
 + )
 let count = $#devices / 4

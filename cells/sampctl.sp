@@ -12,21 +12,20 @@ XMLB lmid lmid vss vss sg13_lv_nmos w=0.15u l=0.13u    ; lower diode of the clam
 XCL vlow vss cap_cmim w=36u l=36u                      ; 1.9 pF holds vlow through the enable edges
 CWlmid lmid vss 0.5f                                   ; wire estimate
 
-* filter the rail of the gates after samp and clk
-* The driver enables and the control inverters pull vlow down by up to 70 mV within 2 ns. The
-* PMOS loads of tsn and reqn couple that into them, so they dip below vss while samp or clk sits
-* at 1.32 V on the receiving device. Those two loads take vlogic, which follows vlow through a
-* long PMOS with a time constant near 100 ns.
+* filter the logic's rail from vlow
+* The driver enables and the control inverters pull vlow down by up to 70 mV within 2 ns. A low
+* node that drives a gate on that rail then dips below vss for longer than 1 ns, and with samp or
+* clk at 1.32 V on the device before it that is more than 1.32 V. The logic therefore runs from
+* vlogic, which follows vlow through a long PMOS with a time constant near 100 ns.
 XMLF vlogic vss vlow vdd sg13_lv_pmos w=0.15u l=1u     ; about 200 kohm at slow
-XCLF vlogic vss cap_cmim w=12u l=12u                   ; 216 fF
-CWvlogic vlogic vss 0.5f                               ; wire estimate
+XCLF vlogic vss cap_cmim w=20u l=20u                   ; 600 fF, logic edges move it a few millivolts
 
 * close the top plates on samp
-XMA1 tsn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
-XMA2 tsn samp vss vss sg13_lv_nmos w=0.6u l=0.13u       ; holds tsn at vss against vlow's sag
+XMA1 tsn samp vlogic vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
+XMA2 tsn samp vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 XMB1 tsl tsn vlogic vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
 XMB2 tsl tsn vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
-XMB3 tslb tsl vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; high level below vdd, to face the rail
+XMB3 tslb tsl vlogic vdd sg13_lv_pmos w=0.3u l=0.13u    ; high level below vdd, to face the rail
 XMB4 tslb tsl vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWtsn tsn vss 0.5f                                      ; wire estimate
 CWtsl tsl vss 0.5f                                      ; wire estimate
@@ -84,7 +83,7 @@ XCC4 tsd vss cap_cmim w=5u l=5u                         ; 38 fF
 * A top plate falls to -0.14 V in the first step, and a gate at vss then leaves its switch in weak
 * inversion (8 nA at fast). Hold the pulldown's rail at vss until tsd falls, then kick it down.
 * The hold device's gate is driven from the rail, so it stays off while the rail is below ground.
-XMKA kickb tsd vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMKA kickb tsd vlogic vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum
 XMKB kickb tsd vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
 XMHP hold kickb vlow vdd sg13_lv_pmos w=0.15u l=0.5u    ; long to cut its leakage into the rail
 XMHN hold kickb tneg vss sg13_lv_nmos w=0.15u l=0.13u   ; low level follows the rail
@@ -103,12 +102,12 @@ CWtneg tneg vss 0.5f                                    ; wire estimate
 * cycle, while the tops are held at vx, so the input switches only close at the clock's rise.
 * In each series pair the input that switches first sits at the rail, so the inner node is left
 * between the rails when both devices are off instead of pumped past one.
-XMQ1 reqn clk nq vss sg13_lv_nmos w=1.2u l=0.13u        ; set by the clock, wide to hold reqn at vss
-XMQ2 reqn req nq vss sg13_lv_nmos w=1.2u l=0.13u        ; holds through the clock's fall
-XMQ3 nq samp vss vss sg13_lv_nmos w=1.2u l=0.13u        ; series device, clears first
-XMQ4 reqn samp vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; clears on samp
+XMQ1 reqn clk nq vss sg13_lv_nmos w=0.3u l=0.13u        ; set by the clock
+XMQ2 reqn req nq vss sg13_lv_nmos w=0.3u l=0.13u        ; holds through the clock's fall
+XMQ3 nq samp vss vss sg13_lv_nmos w=0.3u l=0.13u        ; series device, clears first
+XMQ4 reqn samp vlogic vdd sg13_lv_pmos w=0.3u l=0.13u   ; clears on samp
 XMQ5 reqn req pq vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
-XMQ6 pq clk vlow vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
+XMQ6 pq clk vlogic vdd sg13_lv_pmos w=0.6u l=0.13u      ; series pair, doubled
 XMQ7 req reqn vlogic vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
 XMQ8 req reqn vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWnq nq vss 0.5f                                        ; wire estimate
@@ -119,28 +118,28 @@ CWreq req vss 0.5f                                      ; wire estimate
 * form trk, NAND of tsd and disd
 XMD1 trkn disd ne vss sg13_lv_nmos w=0.3u l=0.13u       ; series pair, doubled
 XMD2 ne tsd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; series pair, doubled, falls first
-XMD3 trkn tsd vlow vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum
-XMD4 trkn disd vlow vdd sg13_lv_pmos w=0.3u l=0.13u     ; minimum
+XMD3 trkn tsd vlogic vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
+XMD4 trkn disd vlogic vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum
 XME1 trk trkn vlow vdd sg13_lv_pmos w=0.6u l=0.13u      ; four boost networks
 XME2 trk trkn vss vss sg13_lv_nmos w=0.3u l=0.13u       ; four boost networks
 CWne ne vss 0.5f                                        ; wire estimate
 CWtrkn trkn vss 0.5f                                    ; wire estimate
 
 * delay the driver enable until the bus is low
-XMF1 trkd1 trk vlow vdd sg13_lv_pmos w=0.15u l=1u       ; slow rise sets the delay
+XMF1 trkd1 trk vlogic vdd sg13_lv_pmos w=0.15u l=1u     ; slow rise sets the delay
 XMF2 trkd1 trk vss vss sg13_lv_nmos w=0.15u l=0.5u       ; minimum width
-XMF3 trkd trkd1 vlow vdd sg13_lv_pmos w=0.3u l=0.13u    ; minimum
+XMF3 trkd trkd1 vlogic vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum
 XMF4 trkd trkd1 vss vss sg13_lv_nmos w=0.15u l=1u       ; slow fall sets the delay
 CWtrkd1 trkd1 vss 0.5f                                  ; wire estimate
 CWtrkd trkd vss 0.5f                                    ; wire estimate
 
 * enable the drivers, NOR of req and trkd, output at vlow
 XMG1 nen trkd ng vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled
-XMG2 ng req vlow vdd sg13_lv_pmos w=0.6u l=0.13u        ; series pair, doubled, rises first
+XMG2 ng req vlogic vdd sg13_lv_pmos w=0.6u l=0.13u      ; series pair, doubled, rises first
 XMG3 nen req vss vss sg13_lv_nmos w=0.15u l=0.13u       ; minimum
 XMG4 nen trkd vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
 CWng ng vss 0.5f                                        ; wire estimate
-XMH1 enb_pre nen vlow vdd sg13_lv_pmos w=0.6u l=0.13u   ; fans up to the output stage
+XMH1 enb_pre nen vlogic vdd sg13_lv_pmos w=0.6u l=0.13u ; fans up to the output stage
 XMH2 enb_pre nen vss vss sg13_lv_nmos w=0.3u l=0.13u    ; fans up to the output stage
 XMH3 drv_en enb_pre vlow vdd sg13_lv_pmos w=2u l=0.13u  ; 68 enable gates and their wire
 XMH4 drv_en enb_pre vss vss sg13_lv_nmos w=1u l=0.13u   ; 68 enable gates and their wire
@@ -150,9 +149,9 @@ CWnen nen vss 0.5f                                      ; wire estimate
 CWenbp enb_pre vss 0.5f                                 ; wire estimate
 
 * confirm the drivers are off before tracking
-XMK1 dis1 drv_enb vlow vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum
+XMK1 dis1 drv_enb vlogic vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
 XMK2 dis1 drv_enb vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow fall covers the wire to the far drivers
-XMK3 disd dis1 vlow vdd sg13_lv_pmos w=0.3u l=0.5u      ; slow rise covers the wire to the far drivers
+XMK3 disd dis1 vlogic vdd sg13_lv_pmos w=0.3u l=0.5u    ; slow rise covers the wire to the far drivers
 XMK4 disd dis1 vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum
 CWdis1 dis1 vss 0.5f                                    ; wire estimate
 CWdisd disd vss 0.5f                                    ; wire estimate
