@@ -17,4 +17,4 @@ Attempt 2 removed the stress in the trial network. Its figures are in the note S
 
 ## Status
 
-This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.
+This change is part of the sampling network of the note Sampling start at full-scale steps, which the cells now hold with the levels of the note Sampling logic rail. The cascode's gate and the holding device now sit at vlow instead of vdd.

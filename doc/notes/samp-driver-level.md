@@ -10,13 +10,13 @@ A falling top plate pulls every held bottom plate below vss by the driver's resi
 
 ## Fix
 
-Every control that reaches a driver gate now swings between vss and vref (1.0 V at every corner) instead of vss and vdd:
+Every control that reaches a driver gate now swings between vss and vlow instead of vss and vdd. The trial took vref (1.0 V at every corner), but a control edge must not draw its current from the reference, so vlow is a clamped rail of sampctl's own (see the note Sampling logic rail):
 
-- The core levels each control bit down with a ctlinv supplied from vref for the P halves, and re-inverts it with a second one for the N halves.
-- sampctl's output stage for drv_en and drv_enb runs from vref.
-- DAC B's tied binary controls are tied to vref instead of vdd.
+- The core levels each control bit down with a ctlinv supplied from vlow for the P halves, and re-inverts it with a second one for the N halves.
+- sampctl's output stage for drv_en and drv_enb runs from vlow.
+- DAC B's tied binary controls are tied to vlow instead of vdd.
 
-A held bottom plate can then fall 0.32 V below vss before its pulldown reaches 1.32 V. The pull-up side was already referred to vref. The pulldown loses some drive (1.0 V instead of 1.08 V of gate at slow), and dacdrv_settle now drives its control and enable at the vref level.
+A held bottom plate can then fall 0.32 V below vss before its pulldown reaches 1.32 V. The pull-up side was already referred to vref. dacdrv_settle drives its control and enable at 1.0 V, within the 0.95 V to 1.07 V that vlow spans at slow in sampling_stress.
 
 ## Results
 
@@ -24,4 +24,4 @@ In sampling_stress at fast no driver device holds more than 1.12 V for longer th
 
 ## Status
 
-This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.
+This change is part of the sampling network of the note Sampling start at full-scale steps, which the cells now hold with the levels of the note Sampling logic rail.

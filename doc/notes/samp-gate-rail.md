@@ -48,3 +48,7 @@ Both attempts moved the rail-side devices between the rail and a flying supply t
 Attempt 2 took the rail-side devices to at most 1.26 V at typical and 1.18 V at slow, kept review_top_leakage (0.045 LSB at fast), the sampling order, vx_settling and the bootsw rows met, and cut the rail's drift over a conversion at fast from 78 mV to 28 mV. The logic's edge overshoots were unchanged, so the row stayed missed at every corner. The staircase at typical with attempt 2 read codes 647, 0 and 428 and then stopped on 'timestep too small' at 21.254 us, 4 ns after a rising clock edge, and that stop was not traced. Attempt 2 was therefore not adopted, and sampctl keeps the rail described above.
 
 Meeting the row needs the delay cells and the series pairs of the sampling logic redesigned as well as the rail. The testbench holds the input at one level, so a full-scale step between two samples, which moves a floating top plate by close to 1 V before its switch closes, was not run.
+
+### Current state
+
+The sampling network of the note Sampling logic rail took the kicked rail's devices and the delay cells below the limit. On its cells sampctl_stress reads 1.3447 V at fast (91fcc82), with XMTPU and XMTPD worst as the boost's pass gate dips when the boost starts, and its operating point fails at typical and slow. The figures of the other attempts are in signoff/pending.

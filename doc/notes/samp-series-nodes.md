@@ -14,4 +14,4 @@ The delay now comes from 0.5 um devices charging 38 fF cap_cmim on tsd1 and tsd,
 
 ## Status
 
-This change is part of the sampling network of the note Sampling start at full-scale steps, which was not adopted because the staircase stopped with it. The cells keep the earlier form.
+This change is part of the sampling network of the note Sampling start at full-scale steps, which the cells now hold with the levels of the note Sampling logic rail.

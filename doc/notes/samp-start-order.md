@@ -10,7 +10,7 @@ The whole input change reached the floating top. Closing the top plates first do
 
 ## Trial network
 
-In the trial network sampling starts in two steps, and the top plates are held at vx through both. It was not adopted (see Status below), so the cells keep the first cut's order.
+In the trial network sampling starts in two steps, and the top plates are held at vx through both. Its cells are in commit 3ada5f6, and the cells now use it with the levels of the note Sampling logic rail (see Status below).
 
 | edge | sampctl |
 |---|---|
@@ -22,7 +22,7 @@ The latch (req) is set by the clock only while samp is high and holds through th
 
 With this order the row review_switch_to_top no longer describes the start, and a row review_top_to_driver took its place in the trial: the time from the top-plate switches on to the drivers off, at least 100 ns. At the slow corner the largest sampled capacitor settles with a time constant of about 15 ns through its driver, so 100 ns leaves under 0.2 % of a full step on the bottom plates when the input switches close. A planted fault that enabled the drivers from samp, as the first cut did, made that row read 0.30 ns at fast.
 
-Each step still moves the tops, because the switches can't follow the drivers or the input switches. The start pattern is not exactly mid-scale either. DAC A's N half and DAC B's P half sample with one quarter of group 1 up (a bottom-plate average of 0.34 V) and the other two halves with three up (0.66 V), so a top can be kicked by up to about 0.45 V below vx before its switch pulls it back. The boost of the top-plate switch gate therefore charges to vref instead of vdd, through a 188 fF capacitor that lifts the gate to about vx + 0.88 V at every corner. A 0.45 V dip then holds the switch above 1.32 V only for its first few hundred picoseconds, whatever the supply. The same change took the kicked rail's devices to about 1.18 V, since every device that meets the rail takes its high level from vref.
+Each step still moves the tops, because the switches can't follow the drivers or the input switches. The start pattern is not exactly mid-scale either. DAC A's N half and DAC B's P half sample with one quarter of group 1 up (a bottom-plate average of 0.34 V) and the other two halves with three up (0.66 V), so a top can be kicked by up to about 0.45 V below vx before its switch pulls it back. The boost of the top-plate switch gate therefore charged to vref instead of vdd in the trial, through a 188 fF capacitor that lifts the gate to about vx + 0.88 V at every corner. It now charges to vlow, for the reason given in the note Sampling logic rail. A 0.45 V dip then holds the switch above 1.32 V only for its first few hundred picoseconds, whatever the supply. The same change took the kicked rail's devices to about 1.18 V, since every device that meets the rail took its high level from vref (now vlow).
 
 ## Attempts on the top-plate switch
 
@@ -55,4 +55,6 @@ At typical and slow no device holds more than 1.32 V for longer than 1 ns. At fa
 
 ## Status
 
-The trial network was integrated with the redrawn comparators, and the staircase was run at every corner with mismatch samples 1 and 2 (`signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 2`) and the agree testbench at each corner. With the staircase's step capped at 20 ns, slow without mismatch stopped on 'timestep too small' at 15.75 us and slow sample 1 at 30.75 us, each at the clock's rise in cycle 0 where tracking starts, and agree's staircases stopped at typical and slow. A staircase that stops gives no code, and conversion_typical and conversion_corners were met with the first cut's network, so the trial network was not adopted. On the same cells sampling_stress read sustained_v 1.3038 V at typical, 1.3097 V at slow and 1.3217 V at fast, against 1.539, 1.453 and 1.654 V for the first cut's network, so it remains the best figure of the row review_sampling_stress. The trial's cells are not in the repository. The changes are the ones described in this note and in the notes on the driver level, the bootsw cascode and the series nodes.
+The trial network was integrated with the redrawn comparators, and the staircase was run at every corner with mismatch samples 1 and 2 (`signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 2`) and the agree testbench at each corner. With the staircase's step capped at 20 ns, slow without mismatch stopped on 'timestep too small' at 15.75 us and slow sample 1 at 30.75 us, each at the clock's rise in cycle 0 where tracking starts, and agree's staircases stopped at typical and slow. A staircase that stops gives no code, and conversion_typical and conversion_corners were met with the first cut's network, so the trial network was not adopted. On the same cells sampling_stress read sustained_v 1.3038 V at typical, 1.3097 V at slow and 1.3217 V at fast, against 1.539, 1.453 and 1.654 V for the first cut's network, so it remains the best figure of the row review_sampling_stress. The trial's cells are in commit 3ada5f6. The changes are the ones described in this note and in the notes on the driver level, the bootsw cascode and the series nodes.
+
+The trial ran its logic and its driver levels from vref, which the design review rejects (finding J2). Commit d5f8593 took the network onto a clamped rail in sampctl, and the note Sampling logic rail gives the attempts that followed and the figures of the network that the cells now hold.

@@ -1,6 +1,6 @@
 # Sampling network stress bench
 
-The sampling_stress testbench runs the whole core with the co-simulated sequencer through power-up, ten cycles of reset and three conversions, of codes 647, 0 and 647 at their centres. The inputs are driven through 50 ohm and step full scale in cycle 1 of the conversion before, so the second sample starts from a full-scale step down and the third from one up. benches/stress.py then reads every transistor of sampctl, the four bootsw and the four DAC halves (481 devices) from the netlist that was simulated, and measures |Vgs|, |Vgd| and |Vds| of each over the three conversions (5.5 us to 20.5 us).
+The sampling_stress testbench runs the whole core with the co-simulated sequencer through power-up, ten cycles of reset and three conversions, of codes 647, 0 and 647 at their centres. The inputs are driven through 50 ohm and step full scale in cycle 1 of the conversion before, so the second sample starts from a full-scale step down and the third from one up. benches/stress.py then reads every transistor of sampctl, the four bootsw and the four DAC halves (493 devices) from the netlist that was simulated, and measures |Vgs|, |Vgd| and |Vds| of each over the three conversions (5.5 us to 20.5 us).
 
 | figure | meaning |
 |---|---|
@@ -13,13 +13,15 @@ The deck is written by tools/gen_sampling_stress.py, which reads the cells and s
 
 ## Results on the committed circuit
 
-| corner | sustained_v | peak_v | devices held above 1.32 V | CPU time of ngspice |
-|---|---|---|---|---|
-| typical | 1.539 V | 1.787 V | 20 | 207 s |
-| slow | 1.453 V | 1.787 V | 8 | 196 s |
-| fast | 1.654 V | 1.898 V | 149 | 277 s |
+| corner | sustained_v | peak_v | devices held above 1.32 V |
+|---|---|---|---|
+| typical | 1.3104 V | 1.7048 V | 0 |
+| slow | 1.3198 V | 1.7419 V | 0 |
+| fast | 1.3200 V | 1.6523 V | 3, by under 20 uV |
 
-Each figure is from `signoff sim signoff/whirladc.toml sampling_stress --corner CORNER -j 1 --out build/runs/sampling_stress_CORNER_2`, with six to eight other ngspice runs sharing the 8-core machine. The worst devices at every corner are the four top-plate switches nearest the top plates (XMTAP, XMTAN, XMTBP, XMTBN), gate to drain. At fast they are above 1.32 V for 9.2 ns of a conversion, with 1.90 V at the peak. The kicked gate rail follows at typical and fast, with 1.50 V at fast across XMTGC, XMTGD, XMTSW, XMTCH and the hold inverter for 4.5 us of every conversion. At fast the series devices of the sampled drivers (XMN2) hold up to 1.48 V, gate to drain, for tens of nanoseconds, and at slow the bootsw cascodes (XMGC) hold 1.40 V, drain to source, for about 60 ns.
+Each figure is from `signoff sim signoff/whirladc.toml sampling_stress --corner CORNER --out build/ss_D_CORNER` on the cells of commit 983c5db, which the committed cells repeat with changed comments only. At typical and slow the worst device is the top-plate switch of DAC B's N half (XMTBN), gate to drain, while the input switches close and kick its top plate. At fast it is XMQ1 of sampctl, gate to drain, 1.32001 V at five decimals, with clk at the supply. The note Sampling logic rail gives the attempts before these figures.
+
+The first cut's network read 1.539 V at typical, 1.453 V at slow and 1.654 V at fast, with the four top-plate switches above 1.32 V for 9.2 ns of a conversion at fast and the kicked gate rail at 1.50 V across six sampctl devices for 4.5 us of every conversion.
 
 ## Failure at slow power-up
 
