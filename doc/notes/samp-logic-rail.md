@@ -55,7 +55,10 @@ The 200 kohm feed leaves sampctl's gates on a high-impedance rail, and several t
 |---|---|---|
 | sampctl_stress | typical, slow | operating point failed, also through ngspice's transient fallback |
 | sampctl_edges | slow | operating point failed, singular matrix on a DAC B bottom plate |
+| bootsw_ron | slow | operating point failed |
 | dac_match | typical, slow | stop at 1.34488 us and 1.14112 us, while vlogic rises after power-up |
 | conv_stair | typical | stop at 1.27619 us, the same start-up |
 
 On the cells of 34a2bb7, whose gates run from vlow, sampctl_edges at slow and dac_match at typical converged and met their rows, and so did sampctl_edges at slow on those of 91abb14, with only two loads on vlogic. The feed is therefore the cause. A stiffer feed (9c0ab1a) still failed sampctl_edges at slow and stopped dac_match at typical (1.35481 us) and conv_stair at typical (1.2837 us).
+
+On the same cells the other rows of the network were met where they ran: sampctl_edges at fast, sampctl_leak, bootsw_thd and vxgen_settle at every corner, dacdrv_settle at slow and dac_match at fast (runs build/BENCH_CORNER of 2ce4523, and build/thd_G_CORNER of 91fcc82).
