@@ -9,21 +9,24 @@ bootsw sampled distortion of one half at 100 kHz
 .include $ROOT/cells/dachalf.sp
 .param famp={0.5*10**(-1/20)} fin=100k
 
-* supplies and reference
-Vdd vdd_src 0 {vdd}
+* Ramp the supplies, the reference, vx and the input's common mode from 50 ns to 200 ns, so
+* that the run starts from the all-zero operating point. From the biased point the operating
+* point converged only through ngspice's transient fallback.
+Vdd vdd_src 0 PWL(0 0 50n 0 200n {vdd})
 Rdd vdd_src vdd 1
 Vss vss 0 0
-Vref vref_src 0 {vref}
+Vref vref_src 0 PWL(0 0 50n 0 200n {vref})
 Rref vref_src vref 10
-Vvx vx_src 0 0.5
+Vvx vx_src 0 PWL(0 0 50n 0 200n 0.5)
 Rvx vx_src vx 100
 
-* input at -1 dBFS on one half, 0.5 V common mode
-Vin in_src 0 SIN(0.5 {famp} {fin})
+* input at -1 dBFS on one half, 0.5 V common mode, the sine starting at 200 ns
+Vcm cm_src 0 PWL(0 0 50n 0 200n 0.5)
+Vin in_src cm_src SIN(0 {famp} {fin} 200n)
 Rin in_src in 50
 
-* samp rises once at 200 ns and stays high
-Vsamp samp_src 0 PWL(0 0 200n 0 201n {vdd_dig})
+* samp rises once at 500 ns, after the supplies, and stays high
+Vsamp samp_src 0 PWL(0 0 500n 0 501n {vdd_dig})
 Rsamp samp_src samp 500
 
 * one half, drivers off while tracking

@@ -10,7 +10,7 @@ The whole input change reached the floating top. Closing the top plates first do
 
 ## Trial network
 
-In the trial network sampling starts in two steps, and the top plates are held at vx through both. It was not adopted (see Status below), so the cells keep the first cut's order.
+In the trial network sampling starts in two steps, and the top plates are held at vx through both. Its cells are in commit 3ada5f6. It was not adopted (see Status below), so the cells keep the first cut's order.
 
 | edge | sampctl |
 |---|---|
@@ -55,4 +55,6 @@ At typical and slow no device holds more than 1.32 V for longer than 1 ns. At fa
 
 ## Status
 
-The trial network was integrated with the redrawn comparators, and the staircase was run at every corner with mismatch samples 1 and 2 (`signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 2`) and the agree testbench at each corner. With the staircase's step capped at 20 ns, slow without mismatch stopped on 'timestep too small' at 15.75 us and slow sample 1 at 30.75 us, each at the clock's rise in cycle 0 where tracking starts, and agree's staircases stopped at typical and slow. A staircase that stops gives no code, and conversion_typical and conversion_corners were met with the first cut's network, so the trial network was not adopted. On the same cells sampling_stress read sustained_v 1.3038 V at typical, 1.3097 V at slow and 1.3217 V at fast, against 1.539, 1.453 and 1.654 V for the first cut's network, so it remains the best figure of the row review_sampling_stress. The trial's cells are not in the repository. The changes are the ones described in this note and in the notes on the driver level, the bootsw cascode and the series nodes.
+The trial network was integrated with the redrawn comparators, and the staircase was run at every corner with mismatch samples 1 and 2 (`signoff sim signoff/whirladc.toml conv_stair --corner CORNER --samples 2`) and the agree testbench at each corner. With the staircase's step capped at 20 ns, slow without mismatch stopped on 'timestep too small' at 15.75 us and slow sample 1 at 30.75 us, each at the clock's rise in cycle 0 where tracking starts, and agree's staircases stopped at typical and slow. A staircase that stops gives no code, and conversion_typical and conversion_corners were met with the first cut's network, so the trial network was not adopted. On the same cells sampling_stress read sustained_v 1.3038 V at typical, 1.3097 V at slow and 1.3217 V at fast, against 1.539, 1.453 and 1.654 V for the first cut's network, so it remains the best figure of the row review_sampling_stress. The trial's cells are in commit 3ada5f6, and the changes are the ones described in this note and in the notes on the driver level, the bootsw cascode and the series nodes.
+
+The trial ran its logic and its driver levels from vref, which the design review rejects (finding J2). Commits d5f8593 to 4addfdc took it onto a clamped rail of sampctl's own and tried eleven variants (note Sampling logic rail). The one that met review_sampling_stress at every corner left four other testbenches without an operating point, and those that converged missed the row at slow or fast, so none was adopted. The staircase's stops with the trial cells are the simulator's, and the staircase now restarts past them (note Staircase run time and 'timestep too small').
