@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 to M3 while the converter model, the sequencer's flow and the datasheet were built. A review of the built converter (its CI rerun in a fresh clone, a staircase of ten codes it had never run, its model and tests, and a stress testbench over the sampling network) added G1 to G14. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
+The plan was reviewed before design work by working concrete cases through it, and each finding below was fixed in the plan or in the design. A second review of the plan added the cases S1 and S2, and a review of the first cut (its sign-off rerun in a fresh clone, its cells, benches and waveforms) added F1 to F7. C1 to C3 were found while the corners were closed and the comparators drawn, and M1 to M3 while the converter model, the sequencer's flow and the datasheet were built. A review of the built converter (its CI rerun in a fresh clone, a staircase of ten codes it had never run, its model and tests, and a stress testbench over the sampling network) added G1 to G14, and a review of its checks that can fail (commit bd74fb8) added J1 to J6. The table gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Every run named here is a bench of ``signoff/whirladc.toml`` or ``signoff/comparators.toml`` and runs in CI, unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - G6
      - major
      - At a full-scale step between samples the input switches closed while the top plates floated, and the tops moved to -0.47 V and +1.47 V. The top-plate switches then held 1.97 V gate to drain for 6.6 ns at fast, B16's held driver 1.82 V for 2.8 ns, and the comparator inputs exceeded 1.32 V for about 0.9 ns. Closing the top plates first does not hold them alone, since the 3 to 4 kohm top-plate switch is much slower than the input switches.
-     - Not fixed. A trial network started sampling in two steps: the top plates closed at samp's rise while the sampled drivers set the start pattern, and at the clock's rise a latch in sampctl turned the drivers off and the input switches on (note Sampling start at full-scale steps, six recorded attempts). Its top-plate switches were 2 x 1.2 um with the boost charged to VREF. It met every sampling row and read sustained_v 1.3038, 1.3097 and 1.3217 V at typical, slow and fast, but the staircase stopped on 'timestep too small' at the clock's rise in cycle 0 at slow and in slow mismatch sample 1, even with a 20 ns step cap, and agree's staircases stopped at typical and slow (note Staircase stops with the new sampling network). The conversion rows were met with the first cut's network, so it stays, and ``review_sampling_stress`` is listed in ``signoff/pending``.
+     - Not fixed. A trial network started sampling in two steps: the top plates closed at samp's rise while the sampled drivers set the start pattern, and at the clock's rise a latch in sampctl turned the drivers off and the input switches on (note Sampling start at full-scale steps, six recorded attempts). Its top-plate switches were 2 x 1.2 um with the boost charged to VREF. It met every sampling row and read sustained_v 1.3038, 1.3097 and 1.3217 V at typical, slow and fast, but the staircase stopped on 'timestep too small' at the clock's rise in cycle 0 at slow and in slow mismatch sample 1, even with a 20 ns step cap, and agree's staircases stopped at typical and slow (note Staircase stops with the new sampling network). The conversion rows were met with the first cut's network, so it stays, and ``review_sampling_stress`` is listed in ``signoff/pending``. The stops were later traced to the simulator (J1), and the staircase now restarts past them, but the trial ran its logic from VREF (J2). Of eleven variants on a clamped rail of sampctl's own (note Sampling logic rail), the one that met the row at every corner, without margin (1.3104, 1.3198 and 1.32001 V), left sampctl_stress, sampctl_edges and bootsw_ron without an operating point, and those that converged missed it at slow or fast, so none was adopted.
      - ``sampling_stress``, row ``review_sampling_stress`` (open).
    * - G7
      - major
@@ -192,3 +192,33 @@ The plan was reviewed before design work by working concrete cases through it, a
      - A fresh-clone CI took 44.7 minutes on 8 cores, 1997 s of it the specification's rows and 610 s the faults, and each of the ten staircases took 15 to 18 minutes of wall time with ten sharing the cores.
      - Not closed. The staircase was profiled (note Staircase run time and 'timestep too small'): device evaluation is 89 % of the analysis, and 78 % of the time points lie within 6 ns after a clock edge, about 140 points a cycle. The bridge buffers, the bridge's edges, vntol, itl4 and the idle bpre copy each changed the iteration count by about 1 % or less, and the extracted comparators cost about 13 %. trtol 2 cut the typical staircase from 598 s to 457 s of CPU time but stopped typical mismatch sample 1 and fast mismatch sample 2 on 'timestep too small', so trtol stays at 1. With the earlier attempts (step caps of 100 and 250 ns, reltol 2e-3, trap) none keeps every run going under 8 minutes.
      - The staircase CPU times in the note and the CI time in the README; ``conv_stair_runtime`` in ``signoff/pending`` with the attempts.
+   * - J1
+     - blocker
+     - The trial sampling network (commit 3ada5f6) stopped the staircase on 'timestep too small' on every slow die, at the clock's rise in cycle 0 (15.75 us) or 30.75 us, with a last step of 6.25e-20 s and 'cause unrecorded'. Every solver option, shunt or breakpoint moved the stop without removing it.
+     - Traced on cut decks (note Staircase run time and 'timestep too small'). The failing step diverges and node vdd reads nan. ngspice 45 gives its OSDI devices (PSP103, r3_cmc) no prediction and restarts a rejected step from the last, diverged iterate, so every smaller step fails too, until the step falls below 5e-19 s. This is the simulator's, listed as ``stair_restarts`` (a 'tool:' row) in ``signoff/pending``. benches/stair.py runs the staircase and, where ngspice stops, runs it again with the step broken every 0.5 ns from 10 ns before the stop to 20 ns after it and at the same point of every later conversion, at most three times. The run up to the first window is the stopped one, so the circuit and its accuracy are unchanged: at typical without mismatch the run with four windows read the same codes and 8.37854 against 8.37852 uW. On a trial network of that kind (commit c33e834) the three slow dies then ran through with 1, 3 and 1 restarts and every code exact. The J1 cut deck stopped after 21,007 Newton iterations and ran through in 21,200 with a window.
+     - ``conv_stair`` and ``agree`` at every corner (each prints ``restarts`` and ``newton_iterations``); ``tests/test_stair.py`` with a stand-in ngspice (a copy of the bench that restarted without the window failed three of its eight cases, and one that left out the later conversions' windows failed one).
+   * - J2
+     - major
+     - The trial network ran the 76 control inverters and sampctl's enables, boost and hold from VREF, which raised reference power from 0.554 to 0.847 uW and drew every control edge's current through the reference's 50 ohm.
+     - The trial was not adopted (G6). The landed network takes nothing from VREF but the DAC drivers' pull-ups (dacdrv, dachold) and vxgen's switch. Eleven variants of the trial on a clamped rail of sampctl's own (commits d5f8593 to 4addfdc, note Sampling logic rail) kept their logic off VREF too.
+     - ``conv_stair`` at typical, ``reference_uw``.
+   * - J3
+     - minor
+     - bootsw_thd's operating point converged only through ngspice's transient fallback.
+     - The supplies, the reference, vx and the input's common mode ramp from zero between 50 and 200 ns, and samp rises at 500 ns. It read -105.2, -97.9 and -85.0 dBc at typical, slow and fast without the note (`signoff sim signoff/whirladc.toml bootsw_thd --corner C`).
+     - ``bootsw_thd``, row ``bootsw_thd``.
+   * - J4
+     - major
+     - The transistors read 0.1 to 0.3 LSB above the model at TCMP1's first threshold, and at fast code 1 for the input 0.3 LSB below the bottom end's edge, where the model read 0.
+     - samp_offset measures what the sampling network leaves on the top plates, and the model adds it, but it is at most 0.001 LSB differential (note What sampling adds, and the binary comparator's memory). A trace of the top plates against the model (tools/trace_tops.py) then showed that the binary latch decides with a memory of its previous decision, which bcmp_offset cannot see: after a 0 its threshold sits 0.18 to 0.41 mV lower. bcmp_history measures the threshold after a 0 and after a 1, and the model uses them for the binary trials in cycles 6 to 9. What remains is one code 0.1 LSB from its edge (103.9 LSB).
+     - ``samp_offset`` and ``bcmp_history`` in the model's block runs; ``agree``, row ``review_agree_edges``.
+   * - J5
+     - minor
+     - model_agreement reads 1 LSB, its limit, at every corner, because agree's inputs sit 0.1 LSB from code edges.
+     - None needed. The README and the datasheet say so beside the row, and review_agree_edges carries the comparison.
+     - ``agree``, row ``model_agreement``.
+   * - J6
+     - blocker
+     - The landed network stopped a held-out staircase (codes 216 215 432 431 72 646 1 599 504 503) at slow in mismatch sample 110002 at 12.7631 us.
+     - The cause and the restart of J1. conv_held (`make held`) converts that staircase at slow on the dies of seed 11: sample 110002 stopped at 12.7631 us after 17,135 iterations and ran through with one restart, every code 1 LSB high, and sample 110001 ran through without one. Six fresh slow dies (`make dies`, seeds 21 to 23) are recorded in the note on the stops, with the number that stopped.
+     - `make held` and `make dies`, outside CI; the slow staircases of CI.
