@@ -32,6 +32,10 @@ CM_STEP_V = 0.5 - CM_LOW_V
 # binary step of the preamplifier memory runs, in LSB
 MEMORY_STEP_LSB = 8
 
+# samp_offset's figures in mV for each DAC, as steps when the top plates open and drifts a cycle
+SAMPLING_FIGURES = [f"{dac}_{figure}" for dac in ("a", "b")
+                    for figure in ("offset_mv", "cm_mv", "drift_mv", "cm_drift_mv")]
+
 # half range and final bracket of each trim search, in mV
 SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024)}
 
@@ -167,6 +171,7 @@ class Runs:
             ("driver_settling", "dacdrv_settle", None, [], [], ["residue_lsb"]),
             ("preamp_memory", "bpre_memory", None, [],
              [], ["start_error_lsb", "step_up_error_lsb", "step_down_error_lsb"]),
+            ("sampling_offset", "samp_offset", None, [], [], SAMPLING_FIGURES),
             ("sampling", "bootsw_thd", None, [("save xhalf.t1_0", "save in xhalf.t1_0"),
                                            ("linearize q", "wrdata sampling.txt q v(in)\nlinearize q")],
              [], ["thd_dbc"]),
@@ -288,6 +293,15 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     source["sampling"] = (f"bootsw_thd, nominal: one half at 100 kHz, THD {figures['sampling']['thd_dbc']:.1f} dBc, "
                           f"k2 {p.distortion[0]:.3e} /V, k3 {p.distortion[1]:.3e} /V^2")
 
+    # top-plate step and drift of the sampling network
+    p.sampling_offset, p.sampling_drift = sampling_errors(figures["sampling_offset"])
+    f = figures["sampling_offset"]
+    source["sampling_offset"] = (
+        "samp_offset, nominal, zero input: top N - top P "
+        + ", ".join(f"{dac.upper()} {f[f'{dac}_offset_mv']:+.3f} mV (common mode {f[f'{dac}_cm_mv']:+.3f} mV), "
+                    f"drift {f[f'{dac}_drift_mv']:+.4f} mV a cycle (common mode {f[f'{dac}_cm_drift_mv']:+.4f} mV)"
+                    for dac in ("a", "b")))
+
     # Leave the comparators' inputs and wiring off the top plates. Their load scales every
     # comparator error at the input by the same factor, within the 2 % that the arrays allow.
     p.top_load_f = 0.0
@@ -300,6 +314,24 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 def offset_and_slope(at_vx_mv, at_low_mv):
     """Offset at VX and its common-mode slope (V/V) from trim searches at 0.5 V and CM_LOW_V."""
     return at_vx_mv * 1e-3, (at_vx_mv - at_low_mv) * 1e-3 / CM_STEP_V
+
+
+def sampling_errors(figures):
+    """Each top plate's sampling error from a DAC's differential and common-mode figures (mV):
+    e_n = e_cm + e_d / 2 and e_p = e_cm - e_d / 2, in V, for the step as the top-plate switches
+    open and for the drift a clock cycle after it."""
+    missing = [name for name in SAMPLING_FIGURES
+               if name not in figures or not np.isfinite(figures[name])]
+    if missing:
+        raise BlockError(f"samp_offset: missing or not a number: {missing}")
+    offset, drift = {}, {}
+    for dac in ("a", "b"):
+        for found, differential, common in ((offset, "offset_mv", "cm_mv"),
+                                            (drift, "drift_mv", "cm_drift_mv")):
+            e_d = figures[f"{dac}_{differential}"] * 1e-3
+            e_cm = figures[f"{dac}_{common}"] * 1e-3
+            found[dac] = {"n": e_cm + e_d / 2, "p": e_cm - e_d / 2}
+    return offset, drift
 
 
 def settle_fraction(residue_lsb, vref):

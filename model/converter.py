@@ -15,6 +15,12 @@ QUARTERS_DOWN = (0, 0, 0, 0)
 QUARTERS_STEP_A = (1, 1, 1, 0)
 QUARTERS_STEP_B = (1, 0, 0, 0)
 
+# Count the cycles from the end of sampling to each decision. A comparator decides at the
+# clock's rise, half a cycle into its cycle, the ternary steps in cycles 1 to 4 and the binary
+# trials in cycles 5 to 9.
+TERNARY_DECISION_CYCLES = (0.5, 1.5, 2.5, 3.5)
+BINARY_DECISION_CYCLES = (4.5, 5.5, 6.5, 7.5, 8.5)
+
 
 @dataclass
 class Plan:
@@ -85,6 +91,9 @@ class Parameters:
     memory_fraction: float = 0.0
     memory_start_fraction: float = 0.0
     distortion: tuple = (0.0, 0.0)
+    # sampling network's step on each top plate as it opens and its drift a cycle, {dac: {half: V}}
+    sampling_offset: dict = field(default_factory=dict)
+    sampling_drift: dict = field(default_factory=dict)
     thermal_noise: bool = True
     sources: dict = field(default_factory=dict)
 
@@ -101,10 +110,15 @@ def bottom_level(s, vref, positive):
     return vref * (1 + s) / 2 if positive else vref * (1 - s) / 2
 
 
-def top_voltage(capacitance, bottom_now, bottom_sampled, top_load, vx, kt_error):
-    """Charge balance of one half: V = VX + e + sum C (b - a) / (sum C + Cp)."""
+def top_voltage(capacitance, bottom_now, bottom_sampled, top_load, vx, kt_error, sampling_error=0.0):
+    """Charge balance of one half: V = VX + e_kT + e_s + sum C (b - a) / (sum C + Cp)."""
     total = capacitance.sum() + top_load
-    return vx + kt_error + (bottom_now - bottom_sampled) @ capacitance / total
+    return vx + kt_error + sampling_error + (bottom_now - bottom_sampled) @ capacitance / total
+
+
+def sampling_error(offset, drift, cycles):
+    """Sampling network's error on a top plate, cycles after sampling ends: e_s = e_0 + r n."""
+    return offset + drift * cycles
 
 
 def settled(target, previous, fraction):
@@ -122,6 +136,12 @@ def decide(comparator, v, cm, vx, rng, last):
         unresolved = np.abs(overdrive) < comparator.metastable_v
         decision = np.where(unresolved, last, decision)
     return decision
+
+
+def decision_cycles(table, step):
+    """Clock cycles from the end of sampling to a step's decision; a longer search (the peer's)
+    goes on one cycle a step."""
+    return table[step] if step < len(table) else table[-1] + step - len(table) + 1
 
 
 def ternary_digit(d1, d2):
@@ -164,14 +184,22 @@ class Converter:
         held = bottom_level(self.held, self.p.vref, positive)
         return np.where(self.sampled[None, :], level[:, None], held[None, :])
 
-    def comparator_input(self, dac, states, bottoms, previous):
-        """Differential and common-mode top voltage of one DAC after its controls settle."""
+    def sampling_error(self, dac, half, cycles):
+        """e_s of one top plate at a decision; zero where no sampling figure is given."""
+        offset = self.p.sampling_offset.get(dac, {}).get(half, 0.0)
+        drift = self.p.sampling_drift.get(dac, {}).get(half, 0.0)
+        return sampling_error(offset, drift, cycles)
+
+    def comparator_input(self, dac, states, bottoms, previous, cycles):
+        """Differential and common-mode top voltage of one DAC after its controls settle, at a
+        decision the given clock cycles after sampling ends."""
         tops = {}
         for half, positive in (("p", True), ("n", False)):
             target = bottom_level(states, self.p.vref, positive)
             now = settled(target, previous[half], self.p.settle_fraction)
             tops[half] = top_voltage(self.p.capacitors[dac][half], now, bottoms[dac][half],
-                                     self.p.top_load_f, self.p.vx, self.kt_error[dac][half])
+                                     self.p.top_load_f, self.p.vx, self.kt_error[dac][half],
+                                     self.sampling_error(dac, half, cycles))
             previous[half] = target
         return tops["n"] - tops["p"], (tops["n"] + tops["p"]) / 2
 
@@ -210,8 +238,9 @@ class Converter:
             group = [self.index[f"t{k + 1}_{quarter}"] for quarter in range(4)]
             states_a[:, group] = 2 * np.array(QUARTERS_STEP_A) - 1
             states_b[:, group] = 2 * np.array(QUARTERS_STEP_B) - 1
-            v_a, cm_a = self.comparator_input("a", states_a, bottoms, previous["a"])
-            v_b, cm_b = self.comparator_input("b", states_b, bottoms, previous["b"])
+            cycles = decision_cycles(TERNARY_DECISION_CYCLES, k)
+            v_a, cm_a = self.comparator_input("a", states_a, bottoms, previous["a"], cycles)
+            v_b, cm_b = self.comparator_input("b", states_b, bottoms, previous["b"], cycles)
             d1 = decide(self.p.upper, v_a, cm_a, self.p.vx, rng, last_upper)
             d2 = decide(self.p.lower, v_b, cm_b, self.p.vx, rng, last_lower)
             last_upper, last_lower = d1, d2
@@ -229,9 +258,10 @@ class Converter:
         accumulated = np.zeros(samples, dtype=int)
         last_binary = np.zeros(samples, dtype=bool)
         v_previous, fraction = v_a, self.p.memory_start_fraction
-        for name, weight in zip(trials, plan.binary_weights):
+        for j, (name, weight) in enumerate(zip(trials, plan.binary_weights)):
             states_a[:, self.index[name]] = 1.0
-            v_now, cm_now = self.comparator_input("a", states_a, bottoms, previous["a"])
+            v_now, cm_now = self.comparator_input("a", states_a, bottoms, previous["a"],
+                                                  decision_cycles(BINARY_DECISION_CYCLES, j))
             v_seen = v_now + fraction * (v_previous - v_now)
             decision = decide(self.p.binary, v_seen, cm_now, self.p.vx, rng, last_binary)
             last_binary = decision

@@ -20,6 +20,7 @@ GUARDED_DECKS = {
     "bcmp_noise": 2,
     "bcmp_delay": 1,
     "bpre_memory": 1,
+    "samp_offset": 5,
 }
 
 
