@@ -52,7 +52,7 @@ def trace_deck(staircase, inputs_lsb, stop_ns):
     if ".control" not in rest:
         raise SystemExit("trace_tops: no .control section in the staircase deck")
     saves = " ".join(f"v({signal})" for signal in SIGNALS)
-    control = ("\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    control = ("\n.control\nrun\nset wr_singlescale\n"
                f"wrdata trace.txt {saves}\n.endc\n.end\n")
     return f"{head}.tran 10n {stop_ns}n 0 50n\n.save {saves}\n{control}"
 
