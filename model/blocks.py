@@ -37,7 +37,11 @@ SAMPLING_FIGURES = [f"{dac}_{figure}" for dac in ("a", "b")
                     for figure in ("offset_mv", "cm_mv", "drift_mv", "cm_drift_mv")]
 
 # half range and final bracket of each trim search, in mV
-SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024)}
+SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024),
+             "bcmp_history": (4.0, 8.0 / 256)}
+
+# first input of the bcmp_history runs, which forces the decision before the one measured
+FORCED_V = {"binary_after_0": -20e-3, "binary_after_1": 20e-3}
 
 
 class BlockError(RuntimeError):
@@ -166,6 +170,13 @@ class Runs:
         # the trim search of bcmp is the longest run, so it goes first
         jobs = [
             ("binary_offset", "bcmp_offset", binary, [], [], ["offset_mv"]),
+        ]
+        jobs += [
+            (name, "bcmp_history", binary, [(".param vdiff=0 vcm=0.5 vfirst=20m",
+                                              f".param vdiff=0 vcm=0.5 vfirst={forced}")], [], ["offset_mv"])
+            for name, forced in FORCED_V.items()
+        ]
+        jobs += [
             ("upper_offset", "tcmp_offset", upper, [], [], ["offset_mv"]),
             ("upper_offset_cm", "tcmp_offset", upper, cm_low, [], ["offset_mv"]),
             ("driver_settling", "dacdrv_settle", None, [], [], ["residue_lsb"]),
@@ -273,7 +284,11 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 
     p.upper = Comparator(upper_offset, upper_slope, upper_noise, upper_limit)
     p.lower = Comparator(lower_offset, lower_slope, upper_noise, upper_limit)
-    p.binary = Comparator(binary_offset, 0.0, binary_noise, binary_limit)
+    after = tuple(checked_offset("bcmp_history", figures[name]["offset_mv"]) * 1e-3 for name in FORCED_V)
+    p.binary = Comparator(binary_offset, 0.0, binary_noise, binary_limit, after)
+    source["binary_history"] = (f"bcmp_history trim search, {die_label(SEED_BINARY if mismatch else None)}: "
+                                f"{after[0] * 1e3:.3f} mV after a 0, {after[1] * 1e3:.3f} mV after a 1, "
+                                "for the second and later binary trials")
     p.thermal_noise = noise
     source["binary_cm"] = "no common-mode slope: the binary steps keep the top plates within 40 mV of VX"
 

@@ -62,9 +62,19 @@ class Comparator:
     cm_slope: float = 0.0
     noise_v: float = 0.0
     metastable_v: float = 0.0
+    # offset a cycle after a 0 and after a 1 decision; empty where the latch has no memory
+    after_decision_v: tuple = ()
 
     def shifted(self, extra_v):
-        return Comparator(self.offset_v + extra_v, self.cm_slope, self.noise_v, self.metastable_v)
+        after = tuple(value + extra_v for value in self.after_decision_v)
+        return Comparator(self.offset_v + extra_v, self.cm_slope, self.noise_v, self.metastable_v, after)
+
+    def threshold(self, previous):
+        """Offset at this decision: v_os, or v_os after the previous decision where that is known."""
+        if previous is None or not len(self.after_decision_v):
+            return self.offset_v
+        after_0, after_1 = self.after_decision_v
+        return np.where(previous, after_1, after_0)
 
 
 def metastable_input(time_ref_ns, input_ref_v, tau_ns, window_ns):
@@ -126,9 +136,10 @@ def settled(target, previous, fraction):
     return target + fraction * (previous - target)
 
 
-def decide(comparator, v, cm, vx, rng, last):
-    """Comparator decision on v = V(top N) - V(top P); an unresolved input keeps the SR latch."""
-    threshold = comparator.offset_v + comparator.cm_slope * (cm - vx)
+def decide(comparator, v, cm, vx, rng, last, previous=None):
+    """Comparator decision on v = V(top N) - V(top P); an unresolved input keeps the SR latch.
+    previous is the latch's decision a cycle before, or None where it decided long ago."""
+    threshold = comparator.threshold(previous) + comparator.cm_slope * (cm - vx)
     noise = comparator.noise_v * rng.standard_normal(v.shape) if comparator.noise_v else 0.0
     overdrive = v + noise - threshold
     decision = overdrive > 0
@@ -263,7 +274,9 @@ class Converter:
             v_now, cm_now = self.comparator_input("a", states_a, bottoms, previous["a"],
                                                   decision_cycles(BINARY_DECISION_CYCLES, j))
             v_seen = v_now + fraction * (v_previous - v_now)
-            decision = decide(self.p.binary, v_seen, cm_now, self.p.vx, rng, last_binary)
+            # The latch decided last in the previous conversion before the first trial.
+            before = last_binary if j else None
+            decision = decide(self.p.binary, v_seen, cm_now, self.p.vx, rng, last_binary, before)
             last_binary = decision
             states_a[:, self.index[name]] = np.where(decision, 1.0, -1.0)
             accumulated = accumulated + decision * weight
@@ -324,6 +337,7 @@ def load_parameters(path):
     data = json.loads(Path(path).read_text())
     for name in ("upper", "lower", "binary"):
         data[name] = Comparator(**data[name])
+        data[name].after_decision_v = tuple(data[name].after_decision_v)
     data["capacitors"] = {dac: {half: np.array(values) for half, values in halves.items()}
                           for dac, halves in data["capacitors"].items()}
     data["distortion"] = tuple(data["distortion"])

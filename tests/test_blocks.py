@@ -131,7 +131,7 @@ class DieTests(unittest.TestCase):
         runs.corner, runs.mismatch, runs.noise = FakeCorner(), True, True
         for name, bench, seed, _, _, _ in runs.jobs():
             with self.subTest(name):
-                if bench in ("tcmp_offset", "bcmp_offset"):
+                if bench in ("tcmp_offset", "bcmp_offset", "bcmp_history"):
                     self.assertIsNotNone(seed)
                     self.assertIn("mismatch", runs.header(seed))
                 else:

@@ -90,6 +90,18 @@ class ConverterTests(unittest.TestCase):
         expected = [ideal_code(value) for value in x]
         self.assertEqual([int(a) - b for a, b in zip(codes, expected)], [-3] * len(x))
 
+    def test_binary_latch_memory(self):
+        print("checking the binary offset after a 0 and after a 1, from the second trial on")
+        # -323.3 is decided by the last trial after a 0, 104.3 by the third trial after a 1 and
+        # -4.3 by the first trial
+        x = np.array([-323.3, -4.3, 104.3])
+        memory = Comparator(after_decision_v=(-0.5 * LSB_V, 0.5 * LSB_V))
+        p = replace(ideal_parameters(), binary=memory)
+        codes = Converter(WHIRLADC, p).convert(x * LSB_V, np.random.default_rng(1))
+        self.assertEqual([int(code) for code in codes], [1, 319, 427])
+        self.assertEqual(memory.shifted(1e-3).after_decision_v, (-0.5 * LSB_V + 1e-3, 0.5 * LSB_V + 1e-3))
+        self.assertEqual(memory.threshold(None), 0.0)
+
     def test_noise_flips_codes_at_its_rate(self):
         print("checking the code flip rate under 0.25 LSB rms of binary comparator noise")
         # 0.25 LSB above the transition into code 334, seen at the top plates through 648/672
