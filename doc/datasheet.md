@@ -126,7 +126,7 @@ From the CI run of commit ddb1561. A blank corner has no run of that row there; 
 
 <!-- end of results -->
 
-The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory and the sampling network's distortion from a -1 dBFS sine at 100 kHz. The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs a staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise. The inputs sit 0.1 and 0.3 LSB either side of TCMP1's first threshold and 0.3 LSB either side of the binary carry from code 319 to 320 and of both ends, so a model error above 0.3 LSB changes a code. At typical the transistors read 428 where the model read 427 for the input 0.1 LSB below the threshold, so the transistors sit 0.1 to 0.3 LSB above the model there, which the model's known limits below allow for.
+The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, BCMP's offset a cycle after a 0 and after a 1 (bcmp_history, for the second and later binary trials), their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory, the sampling network's distortion from a -1 dBFS sine at 100 kHz and the step and drift that it leaves on each top plate (samp_offset). The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs a staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise. The inputs sit 0.1 and 0.3 LSB either side of TCMP1's first threshold and 0.3 LSB either side of the binary carry from code 319 to 320 and of both ends, so a model error above 0.3 LSB changes a code. The code at that threshold is set by a binary trial, because the over-range removes TCMP1's decision there. In the CI run of ddb1561 the transistors read 428 where the model read 427 for the input 0.1 LSB below it, because BCMP's offset moves by 0.34 mV at typical and 0.41 mV at fast after a 0 (doc/notes/model-sampling-offset.md), which the model now includes.
 
 tools/plots.py (`make plots`) draws the plots below from the model runs of the same CI run, at the corner with the lowest SNDR, and the yield plot from `make yield`. tools/datasheet_table.py writes the table above.
 
@@ -194,6 +194,6 @@ The comparators and their clock gating are drawn by layout/comparators.py with t
 
 - The sampling logic stresses its own devices beyond the supply range. sampctl_stress reads 1.75 V at fast against 1.32 V, 1.50 V of it from the kicked gate rail of the open top-plate switches and the rest from edge overshoots of the phase logic. The row review_sampctl_stress is open in signoff/pending.
 - The staircase on transistors takes more than 8 minutes of one core at every corner, which is open in signoff/pending.
-- The model leaves out the comparators' input capacitance and the wiring on the top plates (under 2 % of a half), so it understates the comparator errors at the input by up to 2 %. It also leaves out the ripple of VX and VREF, the charge injection of the top-plate switches (a common offset of both DACs), the comparators' kickback into the floating top plates, the top-plate switches' leakage and any mismatch of the two halves' sampling distortion. On the agree staircase these show as the transistors reading 0.1 to 0.3 LSB above the model at TCMP1's first threshold, and at fast 0.3 LSB or more above it at the bottom end of the range.
+- The model leaves out the comparators' input capacitance and the wiring on the top plates (under 2 % of a half), so it understates the comparator errors at the input by up to 2 %. It also leaves out the ripple of VX and VREF, the top-plate switches' leakage, any mismatch of the two halves' sampling distortion and the memory of TCMP1 and TCMP2. The sampling network's step is at most 0.001 LSB between the halves of a DAC, and the comparators' kickback into the floating top plates reverses within the cycle. On the agree staircase the transistors' top plates sit up to 0.21 mV above the model inside the range, and at fast the model's cubic sampling term, extrapolated from -1 dBFS, overstates the ends of the range by about 0.35 mV. BCMP's offset in the first binary trial, after four gated cycles, is taken from bcmp_offset and was not measured in the converter.
 - Settling is modelled as one residue fraction for every bottom plate, taken from the largest capacitor's driver, and the preamplifier's memory as one fraction of the previous input, taken from an 8-LSB step.
 - Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis.
