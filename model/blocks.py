@@ -32,8 +32,16 @@ CM_STEP_V = 0.5 - CM_LOW_V
 # binary step of the preamplifier memory runs, in LSB
 MEMORY_STEP_LSB = 8
 
+# samp_offset's figures in mV for each DAC, as steps when the top plates open and drifts a cycle
+SAMPLING_FIGURES = [f"{dac}_{figure}" for dac in ("a", "b")
+                    for figure in ("offset_mv", "cm_mv", "drift_mv", "cm_drift_mv")]
+
 # half range and final bracket of each trim search, in mV
-SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024)}
+SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024),
+             "bcmp_history": (4.0, 8.0 / 256)}
+
+# first input of the bcmp_history runs, which forces the decision before the one measured
+FORCED_V = {"binary_after_0": -20e-3, "binary_after_1": 20e-3}
 
 
 class BlockError(RuntimeError):
@@ -162,11 +170,19 @@ class Runs:
         # the trim search of bcmp is the longest run, so it goes first
         jobs = [
             ("binary_offset", "bcmp_offset", binary, [], [], ["offset_mv"]),
+        ]
+        jobs += [
+            (name, "bcmp_history", binary, [(".param vdiff=0 vcm=0.5 vfirst=20m",
+                                              f".param vdiff=0 vcm=0.5 vfirst={forced}")], [], ["offset_mv"])
+            for name, forced in FORCED_V.items()
+        ]
+        jobs += [
             ("upper_offset", "tcmp_offset", upper, [], [], ["offset_mv"]),
             ("upper_offset_cm", "tcmp_offset", upper, cm_low, [], ["offset_mv"]),
             ("driver_settling", "dacdrv_settle", None, [], [], ["residue_lsb"]),
             ("preamp_memory", "bpre_memory", None, [],
              [], ["start_error_lsb", "step_up_error_lsb", "step_down_error_lsb"]),
+            ("sampling_offset", "samp_offset", None, [], [], SAMPLING_FIGURES),
             ("sampling", "bootsw_thd", None, [("save xhalf.t1_0", "save in xhalf.t1_0"),
                                            ("linearize q", "wrdata sampling.txt q v(in)\nlinearize q")],
              [], ["thd_dbc"]),
@@ -268,7 +284,11 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 
     p.upper = Comparator(upper_offset, upper_slope, upper_noise, upper_limit)
     p.lower = Comparator(lower_offset, lower_slope, upper_noise, upper_limit)
-    p.binary = Comparator(binary_offset, 0.0, binary_noise, binary_limit)
+    after = tuple(checked_offset("bcmp_history", figures[name]["offset_mv"]) * 1e-3 for name in FORCED_V)
+    p.binary = Comparator(binary_offset, 0.0, binary_noise, binary_limit, after)
+    source["binary_history"] = (f"bcmp_history trim search, {die_label(SEED_BINARY if mismatch else None)}: "
+                                f"{after[0] * 1e3:.3f} mV after a 0, {after[1] * 1e3:.3f} mV after a 1, "
+                                "for the second and later binary trials")
     p.thermal_noise = noise
     source["binary_cm"] = "no common-mode slope: the binary steps keep the top plates within 40 mV of VX"
 
@@ -288,6 +308,15 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
     source["sampling"] = (f"bootsw_thd, nominal: one half at 100 kHz, THD {figures['sampling']['thd_dbc']:.1f} dBc, "
                           f"k2 {p.distortion[0]:.3e} /V, k3 {p.distortion[1]:.3e} /V^2")
 
+    # top-plate step and drift of the sampling network
+    p.sampling_offset, p.sampling_drift = sampling_errors(figures["sampling_offset"])
+    f = figures["sampling_offset"]
+    source["sampling_offset"] = (
+        "samp_offset, nominal, zero input: top N - top P "
+        + ", ".join(f"{dac.upper()} {f[f'{dac}_offset_mv']:+.3f} mV (common mode {f[f'{dac}_cm_mv']:+.3f} mV), "
+                    f"drift {f[f'{dac}_drift_mv']:+.4f} mV a cycle (common mode {f[f'{dac}_cm_drift_mv']:+.4f} mV)"
+                    for dac in ("a", "b")))
+
     # Leave the comparators' inputs and wiring off the top plates. Their load scales every
     # comparator error at the input by the same factor, within the 2 % that the arrays allow.
     p.top_load_f = 0.0
@@ -300,6 +329,24 @@ def parameters(corner, plan_elements, mismatch, noise=True, workers=2):
 def offset_and_slope(at_vx_mv, at_low_mv):
     """Offset at VX and its common-mode slope (V/V) from trim searches at 0.5 V and CM_LOW_V."""
     return at_vx_mv * 1e-3, (at_vx_mv - at_low_mv) * 1e-3 / CM_STEP_V
+
+
+def sampling_errors(figures):
+    """Each top plate's sampling error from a DAC's differential and common-mode figures (mV):
+    e_n = e_cm + e_d / 2 and e_p = e_cm - e_d / 2, in V, for the step as the top-plate switches
+    open and for the drift a clock cycle after it."""
+    missing = [name for name in SAMPLING_FIGURES
+               if name not in figures or not np.isfinite(figures[name])]
+    if missing:
+        raise BlockError(f"samp_offset: missing or not a number: {missing}")
+    offset, drift = {}, {}
+    for dac in ("a", "b"):
+        for found, differential, common in ((offset, "offset_mv", "cm_mv"),
+                                            (drift, "drift_mv", "cm_drift_mv")):
+            e_d = figures[f"{dac}_{differential}"] * 1e-3
+            e_cm = figures[f"{dac}_{common}"] * 1e-3
+            found[dac] = {"n": e_cm + e_d / 2, "p": e_cm - e_d / 2}
+    return offset, drift
 
 
 def settle_fraction(residue_lsb, vref):
