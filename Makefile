@@ -35,7 +35,8 @@ stair: cosim
 held: cosim
 	signoff sim $(CONFIG) conv_held --corner slow --samples 2 --seed 11 -j 2 --out build/held_slow
 
-# Convert the staircase at slow on six fresh mismatch dies, two for each seed
+# Convert the staircase at slow on six fresh mismatch dies, two for each seed. Each seed's run
+# also converts the die without mismatch again.
 DIE_SEEDS ?= 21 22 23
 dies: cosim
 	for seed in $(DIE_SEEDS); do \

@@ -145,3 +145,21 @@ The window changes only the step, so a run with windows reads what the same run 
 The trial network stops at the same two events of every conversion (the clock's rise in cycle 0, and 7.6 ns after samp falls, where tsd crosses the threshold of the trk gate and of the kick inverter), so its windows repeat 5 us apart. Its staircases cost about 2.5 times the iterations of one run in sample 1 (three restarts) and 1.5 times with one restart, so a network that stops this often needs its edges made gentler as well, for run time. The trial rows come from `signoff sim signoff/whirladc.toml conv_stair --corner slow --samples 2` on commit c33e834 with this bench.
 
 These figures come from `make held` on the landed network (`signoff sim signoff/whirladc.toml conv_held --corner slow --samples 2 --seed 11`) and from the cut decks run alone.
+
+## Fresh slow dies
+
+Six mismatch dies that no run had seen were converted at slow with the landed network and the restart (`make dies`, `signoff sim signoff/whirladc.toml conv_stair --corner slow --samples 2 --seed S` for S of 21, 22 and 23, commit 5f4da07). Three of the six stopped at least once, and all six ran through.
+
+| die | stops | restarts | worst code error | Newton iterations, all runs |
+|---|---|---|---|---|
+| 210001 | | 0 | 0 | 75,135 |
+| 210002 | 21.2680 us | 1 | 0 | 109,370 |
+| 220001 | | 0 | 0 | 76,900 |
+| 220002 | 21.75 and 47.7675 us | 2 | 1 | 179,383 |
+| 230001 | | 0 | 1 | 75,945 |
+| 230002 | 47.7686 us | 1 | 1 | 145,373 |
+| no mismatch | | 0 | 0 | 78,701 |
+
+The runs without mismatch of seeds 22 and 23 repeat that of seed 21 and were ended by hand. In the same round `make held` ran the J6 case again: sample 110002 stopped at 12.7631 us after 17,135 iterations and read every code within 1 LSB after one restart (98,475 iterations in all), and sample 110001 ran through in 75,782.
+
+A restart costs the iterations of the stopped run up to its stop, and about 1,000 for each window. Half of the fresh slow dies stopped, so a slow staircase takes about 1.5 times the iterations of one run on average.
