@@ -160,6 +160,6 @@ Six mismatch dies that no run had seen were converted at slow with the landed ne
 | 230002 | 47.7686 us | 1 | 1 | 145,373 |
 | no mismatch | | 0 | 0 | 78,701 |
 
-The runs without mismatch of seeds 22 and 23 repeat that of seed 21 and were ended by hand. In the same round `make held` ran the J6 case again: sample 110002 stopped at 12.7631 us after 17,135 iterations and read every code within 1 LSB after one restart (98,475 iterations in all), and sample 110001 ran through in 75,782.
+The runs without mismatch of seeds 22 and 23 repeat that of seed 21, so they were stopped early. In the same round `make held` ran the J6 case again: sample 110002 stopped at 12.7631 us after 17,135 iterations and read every code within 1 LSB after one restart (98,475 iterations in all), and sample 110001 ran through in 75,782.
 
 A restart costs the iterations of the stopped run up to its stop, and about 1,000 for each window. Half of the fresh slow dies stopped, so a slow staircase takes about 1.5 times the iterations of one run on average.
