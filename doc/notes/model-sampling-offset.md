@@ -49,7 +49,7 @@ The model now takes both figures from bcmp_history on its own die (model/blocks.
 
 ## Result
 
-With the model of commit 6c886df, agree at fast (`signoff sim signoff/whirladc.toml agree --corner fast`) read codes_differ_far = 0, so review_agree_edges is met there. The model now reads 1 for -323.3 LSB, as the transistors do. One code still differs, 427 in the model against 428 on transistors for 103.9 LSB, 0.1 LSB from its edge. A replay of the model with typical's figures (those of the agree run of deac00d with bcmp_history's) gives 428 for 103.9 LSB and every other code as the transistors read them, but agree at typical was not rerun on 6c886df. Agree at slow on 6c886df also read codes_differ_far = 0, with the same one code differing for 103.9 LSB.
+With the model of commit 6c886df, agree at fast (`signoff sim signoff/whirladc.toml agree --corner fast`) read codes_differ_far = 0, so review_agree_edges is met there. The model now reads 1 for -323.3 LSB, as the transistors do. One code still differs, 427 in the model against 428 on transistors for 103.9 LSB, 0.1 LSB from its edge. At typical on 6c886df agree read codes_differ = 0, so the model and the transistors now read every one of the ten codes alike there, 428 for 103.9 LSB included. Agree at slow on 6c886df also read codes_differ_far = 0, with the same one code differing for 103.9 LSB.
 
 ## Still open
 
