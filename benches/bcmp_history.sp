@@ -47,14 +47,14 @@ save outp outn
 
 * check the forced first decision and the bracket ends
 * The step is capped at 50 ps, as in bcmp_offset.
-alterparam vdiff = -0.004
+alterparam vdiff = -0.016
 reset
 tran 0.2n 800n 0 0.05n uic
 meas tran first find v(outp) at=490n
 meas tran dec_lo find v(outp) at=790n
 set first = "$&first"
 set dec_lo = "$&dec_lo"
-alterparam vdiff = 0.004
+alterparam vdiff = 0.016
 reset
 tran 0.2n 800n 0 0.05n uic
 meas tran dec_hi find v(outp) at=790n
@@ -65,16 +65,17 @@ if forced = 0
 end
 let ends_ok = (dec_hi gt 0.6) * ($dec_lo lt 0.6)
 if ends_ok = 0
-  echo "bcmp_history: threshold outside +-4 mV"
+  echo "bcmp_history: threshold outside +-16 mV"
   quit 1
 end
 
-* bisect to 0.031 mV in 8 steps
-set lo = -0.004
-set hi = 0.004
+* bisect to 0.031 mV in 10 steps
+* The range covers a mismatch die's offset, about 4 mV at fast, with the memory on top.
+set lo = -0.016
+set hi = 0.016
 let step = 0
 set step = 0
-while $step < 8
+while $step < 10
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vdiff = $mid
@@ -93,7 +94,7 @@ end
 
 let offset = ($lo + $hi)/2*1e3
 * stop on a search that ended at its range limit
-let edge = 0.004 - 0.008/256
+let edge = 0.016 - 0.032/1024
 if abs(($lo + $hi)/2) gt edge
   echo "bcmp_history: search ended at $&offset mV, the end of its range"
   quit 1

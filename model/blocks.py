@@ -38,7 +38,7 @@ SAMPLING_FIGURES = [f"{dac}_{figure}" for dac in ("a", "b")
 
 # half range and final bracket of each trim search, in mV
 SEARCH_MV = {"tcmp_offset": (80.0, 160.0 / 2048), "bcmp_offset": (20.0, 40.0 / 1024),
-             "bcmp_history": (4.0, 8.0 / 256)}
+             "bcmp_history": (16.0, 32.0 / 1024)}
 
 # first input of the bcmp_history runs, which forces the decision before the one measured
 FORCED_V = {"binary_after_0": -20e-3, "binary_after_1": 20e-3}

@@ -90,13 +90,13 @@ class CheckedOffsetTests(unittest.TestCase):
         self.assertEqual(checked_offset("tcmp_offset", 4.52), 4.52)
         self.assertEqual(checked_offset("tcmp_offset", -79.8), -79.8)
         self.assertEqual(checked_offset("bcmp_offset", -0.33), -0.33)
-        self.assertEqual(checked_offset("bcmp_history", -3.9), -3.9)
+        self.assertEqual(checked_offset("bcmp_history", -4.5), -4.5)
 
     def test_range_limit(self):
         print("checking offsets at the ends of the search ranges")
         for bench, value in [("tcmp_offset", -79.96), ("tcmp_offset", 79.96), ("bcmp_offset", 19.98),
                              ("bcmp_offset", -19.98), ("bcmp_offset", 25.0), ("tcmp_offset", float("nan")),
-                             ("bcmp_history", 3.99), ("bcmp_history", -4.5)]:
+                             ("bcmp_history", 15.99), ("bcmp_history", -16.5)]:
             with self.subTest(bench=bench, value=value), self.assertRaises(BlockError) as caught:
                 checked_offset(bench, value)
             print(f"  {caught.exception}")

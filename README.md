@@ -111,7 +111,7 @@ You need the tools below on PATH and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13
     bash .ci/run
     make datasheet RUN="the CI run of commit ..."
 
-`make test` runs the tests alone (the unit tests, the co-simulation build, the layout and the kit-rule script, then `signoff run` on every configuration in signoff/, whole). `make model CORNER=fast` runs the model and its agreement with the staircase at one corner, and `make yield` the model's Monte Carlo yield of 1,000 dies at the fast corner, which took 16.7 minutes on two cores. `make stair` converts the staircase at typical and prints the codes. `make layout` draws the comparators into build/gds/ with the kit's PCells, and `make kit-rules` measures LU.b and the wide-line spacing on them. `make review` runs the design review's benches at their corners, `make seq-tb` and `make seq-flow` run the sequencer's logic bench and its flow alone, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md), which CI does not run.
+`make test` runs the tests alone (the unit tests, the co-simulation build, the layout and the kit-rule script, then `signoff run` on every configuration in signoff/, whole). `make model CORNER=fast` runs the model and its agreement with the staircase at one corner, and `make yield` the model's Monte Carlo yield of 1,000 dies at the fast corner, which took 16.7 minutes on two cores. `make stair` converts the staircase at typical and prints the codes. `make held` converts a held-out staircase of ten other codes at slow on the two dies of seed 11, and `make dies` the staircase at slow on six fresh dies (seeds 21 to 23); CI runs neither. `make layout` draws the comparators into build/gds/ with the kit's PCells, and `make kit-rules` measures LU.b and the wide-line spacing on them. `make review` runs the design review's benches at their corners, `make seq-tb` and `make seq-flow` run the sequencer's logic bench and its flow alone, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md), which CI does not run.
 
 ## Tools
 
