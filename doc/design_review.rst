@@ -190,7 +190,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - G9
      - major
      - A fresh-clone CI took 44.7 minutes on 8 cores, 1997 s of it the specification's rows and 610 s the faults, and each of the ten staircases took 15 to 18 minutes of wall time with ten sharing the cores.
-     - Not closed. The staircase was profiled (note Staircase run time and 'timestep too small'): device evaluation is 89 % of the analysis, and 78 % of the time points lie within 6 ns after a clock edge, about 140 points a cycle. The bridge buffers, the bridge's edges, vntol, itl4 and the idle bpre copy each changed the iteration count by about 1 % or less, and the extracted comparators cost about 13 %. trtol 2 cut the typical staircase from 598 s to 457 s of CPU time but stopped typical mismatch sample 1 and fast mismatch sample 2 on 'timestep too small', so trtol stays at 1. With the earlier attempts (step caps of 100 and 250 ns, reltol 2e-3, trap) none keeps every run going under 8 minutes.
+     - Not closed. The staircase was profiled (note Staircase run time and 'timestep too small'): device evaluation is 89 % of the analysis, and 78 % of the time points lie within 6 ns after a clock edge, about 140 points a cycle. The bridge buffers, the bridge's edges, vntol, itl4 and the idle bpre copy each changed the iteration count by about 1 % or less, and the extracted comparators cost about 13 %. trtol 2 cut the typical staircase from 598 s to 457 s of CPU time but stopped typical mismatch sample 1 and fast mismatch sample 2 on 'timestep too small', so trtol stays at 1. With the earlier attempts (step caps of 100 and 250 ns, reltol 2e-3, trap) none keeps every run going under 8 minutes. The restart of J1 adds nothing to a staircase that runs through (82,150 iterations at typical in the CI run of commit 660ada2, against 82,147 before), but a stopped one costs up to about twice the iterations, and bcmp_history's searches (J4) lengthened the model and agree benches, so that CI run took 2959 s.
      - The staircase CPU times in the note and the CI time in the README; ``conv_stair_runtime`` in ``signoff/pending`` with the attempts.
    * - J1
      - blocker

@@ -34,7 +34,7 @@ Every block exists on transistors, and the three comparators and their clock gat
 
 ## Results
 
-Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit ddb1561 in a fresh clone with an empty HOME, which exited 0 after 1831 s (30.5 minutes) on 8 cores and printed signoff/pending. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
+Every figure in the table below comes from the sign-off runs inside one `bash .ci/run` of commit 660ada2 in a fresh clone with an empty HOME, which exited 0 after 2959 s (49.3 minutes) on 8 cores and printed signoff/pending. It ran `signoff run` on signoff/whirladc.toml and on signoff/comparators.toml. The comparators (tcmp, bpre, blatch, cmpgate) are simulated from their extracted netlists, with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model with parameters from block runs at the same corner. The worst corner is given here, and doc/datasheet.md has the figure at every corner.
 
 whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pending, and its three planted faults caught (t1_unit_dropped by review_dac_weights, bootsw_base_on_vss by sndr, seq_lsb_from_trial by sequencer_bench). comparators.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and an extraction for each drawn cell, binary_decision met on the extracted netlists, and the layout fault bpre_open_load caught.
 
@@ -46,13 +46,13 @@ whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pend
 | ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.48 mV | fast | extracted tcmp, mismatch |
 | binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.265 mV rms | fast | extracted |
 | ternary_energy (tcmp_energy) | at most 150 fJ | 96.0 fJ | typical | extracted |
-| sndr (model) | at least 54 dB | 56.35 dB | fast | model |
-| sndr_stretch | at least 55.5 dB | 56.35 dB (met, stretch) | fast | model |
-| offset_tolerance (model) | at most 1 dB | -0.004 dB (SNDR rose) | slow | model |
+| sndr (model) | at least 54 dB | 56.17 dB | fast | model |
+| sndr_stretch | at least 55.5 dB | 56.17 dB (met, stretch) | fast | model |
+| offset_tolerance (model) | at most 1 dB | 0.072 dB | typical | model |
 | conversion_typical (conv_stair) | at most 1 LSB | 0 LSB | typical | transistors, sequencer co-simulated |
 | conversion_corners (conv_stair, 2 samples a corner) | at most 4 LSB | 2 LSB | typical sample 1, fast sample 1 | transistors, mismatch |
-| model_agreement (agree) | at most 1 LSB | 1 LSB, at the limit | every corner | model against transistors; agree's inputs sit 0.1 LSB from code edges, where any gap above 0.1 LSB moves a code by one, so this row reads 1 by design and review_agree_edges carries the comparison |
-| review_agree_edges (G1) | 0 codes | 0, 0, 1 (missed at fast, in signoff/pending) | fast | model against transistors |
+| model_agreement (agree) | at most 1 LSB | 1 LSB, at the limit | slow, fast (0 at typical) | model against transistors; agree's inputs sit 0.1 LSB from code edges, where any gap above 0.1 LSB moves a code by one, so this row reads 1 by design and review_agree_edges carries the comparison |
+| review_agree_edges (G1, J4) | 0 codes | 0 at every corner | every corner | model against transistors |
 | sequencer_bench, sequencer_reset (seq_tb) | 0 | 0, 0 | no corner | RTL |
 | sequencer_route (seq_flow) | 0 violations | 0 | no corner | stock OpenROAD flow |
 | sequencer_setup, sequencer_hold (seq_flow, 5 % derate) | at least 0 ns | 3.61 ns, 0.129 ns | worst of slow and fast Liberty | routed, extracted parasitics |
@@ -67,15 +67,17 @@ whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pend
 | review_sampctl_stress (C3) | at most 1.32 V | 1.75 V (missed, in signoff/pending) | fast | transistors |
 | review_sampling_stress (G6 to G8, held over 1 ns) | at most 1.32 V | 1.65 V (missed at every corner, in signoff/pending) | fast | transistors |
 | bootsw_ron | at most 500 ohm | 418 ohm | slow | transistors |
-| bootsw_thd | at most -70 dBc | -84.9 dBc | fast | transistors |
+| bootsw_thd | at most -70 dBc | -85.0 dBc | fast | transistors, from the all-zero point (J3) |
 | dac_driver_settling | at most 0.1 LSB | 0.0004 LSB | slow | transistors |
 | vx_settling | at most 10 mV | 5.28 mV | fast | transistors |
 
-The model's radix-3 peer (six ternary steps, two comparators deciding every step, no over-range) reached 50.0 dB at fast in the same runs, and 29.3 dB under the offset test, where whirladc lost nothing (its SNDR rose by up to 0.02 dB). The model now runs its noise, timing, settling, memory and sampling blocks on the nominal corner and only the offsets on its mismatch die, which raised the peer from the 47.0 dB of earlier runs. The model's Monte Carlo yield (`make yield`) was not rerun on these cells.
+The model's radix-3 peer (six ternary steps, two comparators deciding every step, no over-range) reached 50.0 dB at fast in the same runs, and 29.3 dB under the offset test, where whirladc lost at most 0.072 dB. The model now runs its noise, timing, settling, memory and sampling blocks on the nominal corner and only the offsets on its mismatch die, which raised the peer from the 47.0 dB of earlier runs. The model's Monte Carlo yield (`make yield`) was not rerun on these cells or with the binary comparator's memory.
 
 The staircase (conv_stair) converts the codes 647, 0, 428, 427, 324, 323, 212, 211, 555 and 100 at their centres, from power-up and ten cycles of reset, and judges the first conversion. Without mismatch it read every code exactly at typical. With mismatch most codes read one or two high (sample 1 two high at typical and fast), which is the binary comparator's offset in each sample.
 
-The agree bench converts its own staircase, with inputs 0.1 and 0.3 LSB beside four code edges, so that a model error above 0.3 LSB changes a code. The model and the transistors agreed on every input 0.3 LSB from its edge at typical and slow. At fast the input 0.3 LSB below the bottom end's edge read code 1 on transistors and 0 in the model, so review_agree_edges is open there (signoff/pending).
+ngspice sometimes stops a staircase on 'timestep too small'. Its OSDI devices restart a rejected step from the diverged iterate, so one bad step ends the run, at a place that moves with any change of the deck. benches/stair.py then runs the staircase again with the step broken every 0.5 ns around the stop and at the same point of every later conversion, at most three times, and prints `restarts` and `newton_iterations`. The run up to the first window is the one that stopped, and a run with windows read the same codes and power as one without. No staircase of the CI run needed a restart. Outside CI, three of six fresh slow dies (`make dies`) and the held-out staircase that first showed the stop (`make held`) each needed one or two, and every one of them then read its codes within 1 LSB (doc/notes/conv-stair-timestep.md). The limitation is listed in signoff/pending as stair_restarts.
+
+The agree bench converts its own staircase, with inputs 0.1 and 0.3 LSB beside four code edges, so that a model error above 0.3 LSB changes a code. The model now takes the binary comparator's threshold a cycle after a 0 and after a 1 from bcmp_history, because the latch remembers its previous decision (0.18 to 0.41 mV lower after a 0), and the step and drift that the sampling network leaves on the top plates from samp_offset, which is at most 0.001 LSB (doc/notes/model-sampling-offset.md). With them the model and the transistors agreed on every input 0.3 LSB from its edge at every corner, so review_agree_edges is met. One input 0.1 LSB below a code edge still reads one code apart at slow and fast.
 
 The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, run outside CI on the cells of an earlier commit, before the comparators were redrawn). All 120 rows were met there, and they were not rerun.
 
@@ -92,17 +94,20 @@ layout/comparators.py draws the cells with the kit's PCells. Input pairs are com
 
 ### Run time
 
-In the CI run of commit ddb1561 the rows of whirladc.toml took 1427 s, its faults 326 s, comparators.toml about a minute, and the whole of `bash .ci/run` 1831 s (30.5 minutes) on 8 cores, at the 30-minute aim. The benches ran side by side on the 8 cores, so the wall times below, read from each run folder's file times, are longer than one core alone would take.
+In the CI run of commit 660ada2 the rows of whirladc.toml took 1912 s, its faults 981 s, comparators.toml about a minute, and the whole of `bash .ci/run` 2959 s (49.3 minutes) on 8 cores, above the 30-minute aim. The rise from the 1831 s of commit ddb1561 comes from bcmp_history's two trim searches in every model run and in agree's block runs, and from the fault on sndr, which reruns the model at every corner. No staircase restarted. The wall times below, read from each run folder's file times, are of benches that ran side by side on the 8 cores.
 
 | bench | typical | slow | fast |
 |---|---|---|---|
-| conv_stair, no mismatch | 721 s | | |
-| conv_stair, samples 1 and 2 | 711 and 708 s | 658 and 668 s | 701 and 709 s |
-| agree (its own staircase beside the block runs) | 707 s | 641 s | 641 s |
-| sampling_stress | 220 s | 211 s | 208 s |
-| model (block runs on two workers, then the replay) | 268 s | 277 s | 261 s |
+| conv_stair, no mismatch | 728 s | | |
+| conv_stair, samples 1 and 2 | 776 and 806 s | 759 and 729 s | 765 and 737 s |
+| agree (its own staircase beside the block runs) | 1054 s | 1069 s | 1077 s |
+| model (block runs on two workers, then the replay) | 743 s | 757 s | 737 s |
 
-A staircase takes about 82,000 Newton iterations. Measured as CPU time of its ngspice process on this 8-core machine (`nproc`) with other runs sharing it, typical without mismatch took 598 s and fast mismatch sample 2 between 462 and 579 s, above the 8 minutes of one core that the review set. None was timed with the machine to itself, so the run time stays in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md).
+The staircase at typical without mismatch took 82,150 Newton iterations (ngspice's total, `rusage totiter`), the same as before the restart was added, and the others 76,868 to 83,699. Its CPU time was not measured in this run. The run time stays in signoff/pending with the attempts that did not close it (doc/notes/conv-stair-timestep.md).
+
+### Power
+
+At typical the staircase read 8.38 uW in all: 7.22 uW from the analog supply, 0.55 uW from the reference and 0.60 uW for IBIAS at VDD, which the bench adds on top of a supply current that already carries the mirror's 0.5 uA. No logic runs from VREF: the reference feeds only the DAC drivers' pull-ups and vxgen's switch. The split of the analog supply by block is in doc/datasheet.md.
 
 ## Quick start
 

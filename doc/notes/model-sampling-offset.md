@@ -51,6 +51,10 @@ The model now takes both figures from bcmp_history on its own die (model/blocks.
 
 With the model of commit 6c886df, agree at fast (`signoff sim signoff/whirladc.toml agree --corner fast`) read codes_differ_far = 0, so review_agree_edges is met there. The model now reads 1 for -323.3 LSB, as the transistors do. One code still differs, 427 in the model against 428 on transistors for 103.9 LSB, 0.1 LSB from its edge. At typical on 6c886df agree read codes_differ = 0, so the model and the transistors now read every one of the ten codes alike there, 428 for 103.9 LSB included. Agree at slow on 6c886df also read codes_differ_far = 0, with the same one code differing for 103.9 LSB.
 
+## Search range on a mismatch die
+
+The first CI run with bcmp_history (commit 2419f0b) failed the model at fast: on the model's die (BCMP mismatch seed 103) the threshold after a 0 lay outside the search's +-4 mV, because that die's offset alone is about 4 mV at fast, and the bench stopped as it should. The search now spans +-16 mV in ten steps, to the same 0.031 mV, which covers six sigma of the 2.67 mV spread with the memory on top. The failed deck, rerun with the wider search, found 4.109 mV after a 0.
+
 ## Still open
 
 - For 103.9 LSB, 0.1 LSB below TCMP1's first threshold, the model reads 427 and the transistors 428 at fast and slow.
