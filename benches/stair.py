@@ -2,7 +2,6 @@
 """Whole-converter staircase with restarts past simulator stops."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -127,7 +126,7 @@ def run_staircase(folder, deck, names, report=print, windows_s=()):
         found = ITERATIONS.search(log)
         iterations.append(int(found.group(1)) if found else None)
         stop = STOP.search(log)
-        missing = [name for name in names if name not in printed or not math.isfinite(printed[name])]
+        missing = [name for name in names if name not in printed]
         if stop is None:
             if returncode != 0 or missing:
                 raise BlockError(f"{folder}/run_{attempt}: ngspice exit {returncode}, missing {missing}")

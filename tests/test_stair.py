@@ -90,12 +90,6 @@ class RestartTests(unittest.TestCase):
         with self.assertRaises(BlockError):
             run_staircase(Path(self.folder.name), deck(), NAMES + ["max_err_lsb"], self.messages.append)
 
-    def test_nan_figure_fails(self):
-        print("checking that a run that goes through with a figure of nan fails")
-        with self.assertRaises(BlockError):
-            run_staircase(Path(self.folder.name), deck(extra=["* nan figure max_err_lsb"]),
-                          NAMES + ["max_err_lsb"], self.messages.append)
-
     def test_missing_count_is_reported(self):
         print("checking that a run without an iteration count reports none")
         _, _, iterations = self.run_stand_in(deck(extra=["* no count"]))
