@@ -3,12 +3,13 @@
 
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.blocks import LSB_V, BlockError, Corner, bench_deck, run_ngspice  # noqa: E402
+from model.blocks import FIGURE, LSB_V, BlockError, Corner, bench_deck  # noqa: E402
 from model.search import LEVELS, ideal_code  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -113,6 +114,22 @@ def with_windows(deck, centres_s):
     return deck
 
 
+def run_once(folder, deck):
+    """One ngspice run in its own folder: every figure it printed and its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    printed = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return result.returncode, printed, text
+
+
 def run_staircase(folder, deck, names, report=print, windows_s=()):
     """Run the staircase, restarting with step windows where ngspice stopped.
 
@@ -122,7 +139,7 @@ def run_staircase(folder, deck, names, report=print, windows_s=()):
     stops, iterations = [], []
     for attempt in range(RESTARTS + 1):
         centres = sorted(set(windows_s) | set(window_centres(stops, end_s)))
-        returncode, printed, log = run_ngspice(folder / f"run_{attempt}", with_windows(deck, centres))
+        returncode, printed, log = run_once(folder / f"run_{attempt}", with_windows(deck, centres))
         found = ITERATIONS.search(log)
         iterations.append(int(found.group(1)) if found else None)
         stop = STOP.search(log)

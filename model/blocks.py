@@ -125,28 +125,21 @@ def inline_includes(text):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, deck):
-    """Run one deck in its own folder: ngspice's exit code, every figure it printed and its log."""
+def run_deck(folder, deck, figures):
+    """Run one deck in its own folder and return the named figures it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
     printed = {}
-    for line in text.splitlines():
+    for line in (folder / "run.log").read_text().splitlines():
         match = FIGURE.match(line)
         if match:
             printed[match.group(1)] = float(match.group(2))
-    return result.returncode, printed, text
-
-
-def run_deck(folder, deck, figures):
-    """Run one deck in its own folder and return the named figures it printed."""
-    returncode, printed, _ = run_ngspice(folder, deck)
     missing = [name for name in figures if name not in printed or not np.isfinite(printed[name])]
-    if returncode != 0 or missing:
-        raise BlockError(f"{folder}: ngspice exit {returncode}, missing {missing}; "
+    if result.returncode != 0 or missing:
+        raise BlockError(f"{folder}: ngspice exit {result.returncode}, missing {missing}; "
                          f"see {folder / 'run.log'}")
     return {name: printed[name] for name in figures}
 
