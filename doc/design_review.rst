@@ -222,3 +222,8 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The landed network stopped a held-out staircase (codes 216 215 432 431 72 646 1 599 504 503) at slow in mismatch sample 110002 at 12.7631 us.
      - The cause and the restart of J1. conv_held (`make held`) converts that staircase at slow on the dies of seed 11: sample 110002 stopped at 12.7631 us after 17,135 iterations and ran through with one restart, every code 1 LSB high, and sample 110001 ran through without one. Six fresh slow dies (`make dies`, seeds 21 to 23) are recorded in the note on the stops, with the number that stopped.
      - `make held` and `make dies`, outside CI; the slow staircases of CI.
+   * - K1
+     - minor
+     - No source impedance was named for vinp and vinn, and the ternary energy lacked its condition.
+     - The datasheet and README name 1 kohm a pin, as the converter benches use, and give the energy's condition.
+     - ``conv_stair``, ``tcmp_energy``.

@@ -45,7 +45,7 @@ whirladc.toml ended SIGNOFF OPEN, with nothing open but the rows in signoff/pend
 | binary_decision (bcmp_delay) | at most 50 ns | 3.62 ns | slow | extracted |
 | ternary_offset (tcmp_offset, sigma of 30 samples) | at most 10 mV | 4.48 mV | fast | extracted tcmp, mismatch |
 | binary_noise (bcmp_noise at 85 C, .noise estimate) | at most 0.5 mV rms | 0.265 mV rms | fast | extracted |
-| ternary_energy (tcmp_energy) | at most 150 fJ | 96.0 fJ | typical | extracted |
+| ternary_energy (tcmp_energy) | at most 150 fJ | 96.0 fJ | typical | extracted; with the same decision every cycle, while decisions that alternate, as in a conversion, take more, because the output latch switches |
 | sndr (model) | at least 54 dB | 56.17 dB | fast | model |
 | sndr_stretch | at least 55.5 dB | 56.17 dB (met, stretch) | fast | model |
 | offset_tolerance (model) | at most 1 dB | 0.072 dB | typical | model |
@@ -140,7 +140,7 @@ signoff/pending is the one record of what is not met, each row with its reason.
 
 | pin | direction | function |
 |---|---|---|
-| vinp, vinn | in | differential input, 0 to 1 V each |
+| vinp, vinn | in | differential input, 0 to 1 V each, from at most 1 kohm a pin |
 | vref | in | 1.0 V reference, through a source impedance |
 | ibias | in | 0.5 uA bias current drawn out of the pin |
 | clk | in | 2 MHz clock, 50 % duty |

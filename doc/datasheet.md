@@ -45,11 +45,12 @@ The analog core (whirladc_core) and the sequencer (whirladc_seq) are delivered a
 | temperature | -40 | 27 | 85 | C |
 | VREF | | 1.0 | | V |
 | input common mode | | 0.5 | | V |
+| input source impedance, each pin | | | 1 | kohm |
 | differential full scale | -1.0 | | 1.0 | V |
 | clock | | 2 | | MHz |
 | IBIAS | | 0.5 | | uA |
 
-The reference, clock and bias come from outside through a source impedance (50 ohm for VREF and the clock in the staircase bench). The sign-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), and doc/crossings.md gives each block's shortest bench at the crossings of these ranges.
+The reference, clock and bias come from outside through a source impedance (50 ohm for VREF and the clock in the staircase bench). The converter benches (conv_stair, dac_match, samp_offset) drive each input pin through 1 kohm, and no higher source impedance was run. Each pin charges the bottom plates of two DAC halves in the one sampling cycle, so buffer a source above 1 kohm. The sign-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), and doc/crossings.md gives each block's shortest bench at the crossings of these ranges.
 
 ## Timing
 
@@ -128,6 +129,8 @@ From the CI run of commit 660ada2. A blank corner has no run of that row there; 
 
 <!-- end of results -->
 
+ternary_energy (tcmp_energy) holds with the same decision every cycle: the bench holds +10 mV at the input, so TCMP's output latch and its load never switch. Decisions that alternate, as in a conversion, take more, because the output latch switches.
+
 The model replays the search on each sampled input with the corner's capacitances from the netlist (every unit with its own draw of the kit's 1 %/sqrt(area) sigma, seed 104), the offsets of TCMP1, TCMP2 and BCMP from trim searches with fixed mismatch seeds (101, 102 and 103) and their common-mode slopes, BCMP's offset a cycle after a 0 and after a 1 (bcmp_history, for the second and later binary trials), their noise from .noise estimates, their decision times, the drivers' settling residue, the preamplifier's memory, the sampling network's distortion from a -1 dBFS sine at 100 kHz and the step and drift that it leaves on each top plate (samp_offset). The bench prints where each parameter came from. The noise of a clocked comparator is an estimate from .noise, since ngspice has no periodic noise analysis. The agree bench checks the model against the transistors: at each corner it runs a staircase on transistors with the co-simulated sequencer and the model on the same ten inputs with that corner's parameters, without mismatch or noise. The inputs sit 0.1 and 0.3 LSB either side of TCMP1's first threshold and 0.3 LSB either side of the binary carry from code 319 to 320 and of both ends, so a model error above 0.3 LSB changes a code. The row model_agreement reads 1 LSB, its limit, at every corner, because the inputs 0.1 LSB from an edge change a code wherever the model and the transistors differ by more than 0.1 LSB. That is the design of the bench, and review_agree_edges, which counts only the inputs 0.3 LSB from their edge, carries the comparison. The code at that threshold is set by a binary trial, because the over-range removes TCMP1's decision there. In the CI run of ddb1561 the transistors read 428 where the model read 427 for the input 0.1 LSB below it, because BCMP's offset moves by 0.34 mV at typical and 0.41 mV at fast after a 0 (doc/notes/model-sampling-offset.md), which the model now includes.
 
 tools/plots.py (`make plots`) draws the plots below from the model runs of the same CI run, at the corner with the lowest SNDR, and the yield plot from `make yield`. tools/datasheet_table.py writes the table above.
@@ -164,7 +167,7 @@ The power row covers the analog supply, the reference and the bias current at 20
 |---|---|---|
 | analog supply (vdd), every block | 7.22 uW | conv_stair |
 | of which bpre and blatch, enabled in 5 of 10 cycles | 6.26 uW | bpre_memory: 12.52 uW while enabled, with the mirror's 0.5 uA |
-| of which TCMP1 and TCMP2 | 0.15 uW | tcmp_energy: 92.8 fJ a decision, 8 decisions a conversion |
+| of which TCMP1 and TCMP2 | 0.15 uW | tcmp_energy: 92.8 fJ a decision with the same decision every cycle, 8 decisions a conversion; decisions that alternate, as in a conversion, take more, because the output latch switches |
 | of which the drivers, switch gates, sampctl, vxgen, cmpgate, control inverters and leakage | 0.81 uW | the difference |
 | reference (DAC switching) | 0.55 uW | conv_stair |
 | IBIAS at VDD, counted by the bench | 0.60 uW | conv_stair |
